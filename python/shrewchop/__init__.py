@@ -1,0 +1,1 @@
+"""shrewchop measurement and model code."""

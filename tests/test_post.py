@@ -1,0 +1,117 @@
+"""Bench post scripts on synthetic records."""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PERIOD = 10e-6
+
+
+def run_post(script, folder, *options):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "post" / script), "--dir", str(folder), *options],
+        capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    return result.returncode, figures
+
+
+def chop_square(time, amplitude):
+    return amplitude * np.where((time % PERIOD) < PERIOD / 2, 1.0, -1.0)
+
+
+def write(path, time, *columns):
+    pairs = []
+    for column in columns:
+        pairs += [time, column]
+    np.savetxt(path, np.column_stack(pairs))
+
+
+def cfia_record(gain, offset):
+    time = np.linspace(0, 200e-6, 40001)
+    source = np.where(time < 70.05e-6, 0.0, np.where(time < 135.05e-6, 1e-3, -1e-3))
+    ripple = 0.15 * np.sin(2 * np.pi * time / PERIOD)
+    return time, gain * (source + offset) + ripple
+
+
+@pytest.mark.parametrize("gain, offset", [(100.0, 4e-6), (98.0, -7e-6), (-101.0, 2e-6)])
+def test_cfia_tran_known_answer(tmp_path, gain, offset):
+    write(tmp_path / "cfia_tran.txt", *cfia_record(gain, offset))
+    status, figures = run_post("cfia_tran.py", tmp_path)
+    assert status == 0
+    assert figures["gain"] == pytest.approx(gain, rel=1e-3)
+    assert figures["vos_uv"] == pytest.approx(offset * 1e6, abs=0.05)
+
+
+def test_cfia_tran_missing_record_fails(tmp_path):
+    status, _ = run_post("cfia_tran.py", tmp_path)
+    assert status != 0
+
+
+def test_cfia_tran_short_record_fails(tmp_path):
+    time, output = cfia_record(100.0, 0.0)
+    keep = time < 150e-6
+    write(tmp_path / "cfia_tran.txt", time[keep], output[keep])
+    status, _ = run_post("cfia_tran.py", tmp_path)
+    assert status != 0
+
+
+def test_cfia_tran_garbled_record_fails(tmp_path):
+    (tmp_path / "cfia_tran.txt").write_text("time value\n0 x\n")
+    status, _ = run_post("cfia_tran.py", tmp_path)
+    assert status != 0
+
+
+def test_chain_tran_known_answer(tmp_path):
+    time = np.linspace(0, 900e-6, 90001)
+    settling = -0.012 * (1 - np.exp(-time / 60e-6))
+    ripple = 0.4e-3 * np.sin(2 * np.pi * time / PERIOD)
+    write(tmp_path / "chain_tran.txt", time, settling + ripple)
+    status, figures = run_post("chain_tran.py", tmp_path)
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["ripple_mvpp"] == pytest.approx(0.8, rel=0.02)
+
+
+def function_record(first, second, tau, supply):
+    time = np.linspace(0, 2.1e-3, 210001)
+    release, switch = 20e-6, 1.3e-3
+    start = release + 100e-6
+    output = np.where(time < start, 0.0, first * (1 - np.exp(-(time - start) / tau)))
+    after = time >= switch
+    output[after] = second + (output[after][0] - second) * np.exp(-(time[after] - switch) / tau)
+    output = output + chop_square(time, 0.2e-3)
+    current = np.full_like(time, -supply)
+    return time, output, current
+
+
+@pytest.mark.parametrize("first, second", [(0.1, -0.1), (-0.098, 0.099)])
+def test_function_known_answer(tmp_path, first, second):
+    tau = 80e-6
+    write(tmp_path / "function.txt", *function_record(first, second, tau, 95e-6))
+    status, figures = run_post("function.py", tmp_path)
+    assert status == 0
+    assert figures["gain"] == pytest.approx((first - second) / 2e-3, rel=1e-3)
+    expected = 100e-6 + tau * np.log(100)
+    assert figures["wake_us"] == pytest.approx(expected * 1e6, abs=2 * PERIOD * 1e6)
+    assert figures["idd_ua"] == pytest.approx(95.0, rel=1e-3)
+
+
+def test_function_unsettled_output_fails(tmp_path):
+    write(tmp_path / "function.txt", *function_record(0.1, -0.1, 600e-6, 95e-6))
+    status, _ = run_post("function.py", tmp_path)
+    assert status != 0
+
+
+def test_function_missing_column_fails(tmp_path):
+    time, output, _ = function_record(0.1, -0.1, 80e-6, 95e-6)
+    write(tmp_path / "function.txt", time, output)
+    status, _ = run_post("function.py", tmp_path)
+    assert status != 0
