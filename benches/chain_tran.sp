@@ -1,0 +1,35 @@
+* chain_tran: filter output offset and ripple, input shorted
+.include spice/cfia.sp
+.include spice/filter.sp
+.include spice/clkgen.sp
+.include spice/channel.sp
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* thermopile shorted at 0.3 V common mode
+vcm cm 0 0.3
+rsp cm inp 40k
+rsn cm inn 40k
+
+* 200 kHz clock, pd low, hold released at 100 us
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
+rclk clk_src clk 50
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vhold hold_src 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
+rhold hold_src hold 1k
+vref vref_src 0 0.35
+rref vref_src vref 100
+
+xdut inp inn clk pd hold vref out phi vdd vss channel
+cload out 0 5p
+
+.control
+set num_threads=1
+save v(out) v(vref)
+tran 20n 900u
+wrdata chain_tran.txt v(out,vref)
+.endc
+.end
