@@ -1,0 +1,37 @@
+* Gm-C output filter
+
+.subckt filter inp inn vref hold out ib_gm1 ib_gm2 vcref vdd vss
+
+* integrator and follower
+xgm1 inp inn vref out a vcref ib_gm1 vdd vss gm4
+xgm2 a out a out out vcref ib_gm2 vdd vss gm4
+
+* C1 at node a, 29.9 pF beside 1.2 pF of gm4 gates
+xc1a a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc1b a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc1c a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc1d a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc1e a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc1f a vss sky130_fd_pr__cap_mim_m3_1 W=48.5 L=50 $ trim unit, centres fc at 1.95 kHz
+
+* C2 at out, 27.8 pF beside 0.9 pF of gates, Butterworth at a 2.5 pF load
+xc2a out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc2b out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc2c out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc2d out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc2e out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit
+xc2f out vss sky130_fd_pr__cap_mim_m3_1 W=28.3 L=50 $ trim unit, sets Q
+
+* hold switches, long channel against leakage into a
+xhn1 a hold vref vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vref with 1.3 V of drive
+xhp1 a holdb vref vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ completes the gate near vdd
+xhn2 out hold vref vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vref with 1.3 V of drive
+xhp2 out holdb vref vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ completes the gate near vdd
+xhi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+
+* wire loads
+cwa a vss 10f
+cwout out vss 10f
+
+.ends filter
