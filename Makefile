@@ -9,21 +9,39 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic signoff test clean
+.PHONY: all netlists logic signoff test levels clean
 
 all: netlists logic
 
 # Netlist leaf schematics
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# A schematic may instantiate another, so every netlist depends on all of them
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+# Synthesise the sequencer and netlist it for ngspice
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: build/logic/sequencer.spice
+
+build/logic/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_sequencer.tcl -- $@
+
+build/logic/sequencer.spice: build/logic/sequencer.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(CELL_SPICE) $@
+
 # Run sign-off on every configuration
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Print the channel's operating point at one corner, outside CI
+LEVELS_CORNER ?= ss
+levels: all
+	signoff sim benches/levels.toml levels --corner $(LEVELS_CORNER)
 
 # Run unit tests
 test:

@@ -29,7 +29,7 @@ cload out 0 5p
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 20n 900u
+tran 100n 900u
 wrdata chain_tran.txt v(out,vref)
 .endc
 .end

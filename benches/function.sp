@@ -6,8 +6,11 @@
 .include build/logic/sequencer.spice
 .include spice/shrewchop.sp
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies, ramped in 5 us with pd high
+* The run starts from zero on every node with the supply ramp, as the chip
+* powers up. A DC operating point in power-down has floating amplifier nodes,
+* and ngspice did not find one.
+vdd vdd 0 pwl(0 0 5u {vdd})
 vss vss 0 0
 
 * thermopile at 0.3 V, +1 mV then -1 mV from 1.3 ms
@@ -17,15 +20,15 @@ vsn sn cm pwl(0 -0.5m 1.3m -0.5m 1.3001m 0.5m)
 rsp sp inp 40k
 rsn sn inn 40k
 
-* 200 kHz clock, pd released at 20 us, hold for 8 chop cycles
-vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
+* 200 kHz clock, pd follows the supply and falls at 20 us, hold for 8 chop cycles
+vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 2.498u 5u)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+vpd pd_src 0 pwl(0 0 5u {vdd} 20u {vdd} 20.002u 0)
 rpd pd_src pd 1k
 vhc0 hc0 0 0
 vhc1 hc1 0 0
 vhc2 hc2 0 0
-vhc3 hc3 0 {vdd}
+rhc3 hc3 vdd 100
 vref vref_src 0 0.35
 rref vref_src vref 100
 
@@ -36,7 +39,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save v(out) v(vref) i(vdd)
-tran 20n 2.1m
+tran 100n 2.1m uic
 wrdata function.txt v(out,vref) i(vdd)
 .endc
 .end

@@ -6,8 +6,8 @@
 .include build/logic/sequencer.spice
 .include spice/shrewchop.sp
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies, ramped in 5 us with pd high, from zero on every node
+vdd vdd 0 pwl(0 0 5u {vdd})
 vss vss 0 0
 
 * thermopile at rest
@@ -16,14 +16,14 @@ rsp cm inp 40k
 rsn cm inn 40k
 
 * 200 kHz clock, pd high throughout
-vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
+vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 2.498u 5u)
 rclk clk_src clk 50
-vpd pd_src 0 {vdd}
+vpd pd_src 0 pwl(0 0 5u {vdd})
 rpd pd_src pd 1k
 vhc0 hc0 0 0
 vhc1 hc1 0 0
 vhc2 hc2 0 0
-vhc3 hc3 0 {vdd}
+rhc3 hc3 vdd 100
 vref vref_src 0 0.35
 rref vref_src vref 100
 
@@ -34,7 +34,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 save i(vdd)
-tran 20n 100u
+tran 100n 100u uic
 meas tran ipd avg i(vdd) from=50u to=100u
 let ipd_ua = abs(ipd) * 1e6
 print ipd_ua

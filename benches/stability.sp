@@ -50,6 +50,123 @@ iln 0 gbn dc 0 ac 0
 vcmp sensecm r2c dc 0 ac 0
 icmp 0 sensecm dc 0 ac 0
 
+* Filter with both gm4 wired from their pieces
+* gm4_open is gm4 with each holding amplifier's output (ha, hb) brought out apart from
+* its pass gate (ga, gb), so a probe can sit between them. Keep its devices exactly as in
+* xschem/gm4.sch.
+.subckt gm4_open v1 v2 v3 v4 out vcref ibias vdd vss ha ga hb gb
+XMT1A t1 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT1B da v1 t1 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT3A t3 v3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT3B da v3 t3 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT2A t2 v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT2B db v2 t2 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT4A t4 v4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMT4B db v4 t4 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPA ma ga da vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMPB out gb db vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMM1 mx ma vss vss sky130_fd_pr__nfet_01v8 L=20 W=80 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMM2 my ma vss vss sky130_fd_pr__nfet_01v8 L=20 W=80 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMM3 ma vcn mx vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMM4 out vcn my vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB2 vbc ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB3 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB4 vcn vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB6 vcm vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB7a vcm vcm vcmb vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB7b vcmb vcm vcmc vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB7c vcmc vcm vcmd vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB7d vcmd vcm vcme vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB7e vcme vcm vss vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMB5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=10 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Cw_da da vss 3f m=1
+Cw_db db vss 3f m=1
+Cw_ga ga vss 2f m=1
+Cw_gb gb vss 2f m=1
+Cw_ma ma vss 3f m=1
+Cw_out out vss 5f m=1
+Cw_vcref vcref vss 5f m=1
+xha vcref da ha ibias vbc vcm vdd vss vdsbuf
+xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
+.ends gm4_open
+
+* Filter bias, unused outputs on diodes
+xfbias pd fib_in fib_fb fib_fc fib_cm ib_gm1 ib_gm2 vcref vdd 0 bias
+xfdin fib_in fib_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdfb fib_fb fib_fb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdfc fib_fc fib_fc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdcm fib_cm fib_cm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Filter drive through the CFIA output impedance, vref, hold low
+vfsp fsp 0 0.4
+vfsn fsn 0 0.4
+rfsp fsp finp 1meg
+rfsn fsn finn 1meg
+vfvref fvr 0 0.35
+rfvref fvr fvref 1k
+vfhold fhold 0 0
+
+* Filter as spice/filter.sp wires it
+xgm1 finp finn fvref fout fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
+xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open
+xc1a fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc1b fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc1c fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc1d fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc1e fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc1f fa 0 sky130_fd_pr__cap_mim_m3_1 W=48.5 L=50
+xc2a fout 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc2b fout 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc2c fout 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc2d fout 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc2e fout 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+xc2f fout 0 sky130_fd_pr__cap_mim_m3_1 W=28.3 L=50
+xhn1 fa fhold fvref 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp1 fa fholdb fvref vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn2 fout fhold fvref 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp2 fout fholdb fvref vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhi1 fholdb fhold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhi2 fholdb fhold 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwfa fa 0 10f
+cwfout fout 0 10f
+cfload fout 0 5p
+
+* Probes: drain holding loops a and b of gm4 number 1 and 2
+vp1a ga1 ha1 dc 0 ac 0
+ip1a 0 ga1 dc 0 ac 0
+vp1b gb1 hb1 dc 0 ac 0
+ip1b 0 gb1 dc 0 ac 0
+vp2a ga2 ha2 dc 0 ac 0
+ip2a 0 ga2 dc 0 ac 0
+vp2b gb2 hb2 dc 0 ac 0
+ip2b 0 gb2 dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -129,5 +246,89 @@ meas ac loopgain_cfia_db find db_cfia at=10
 meas ac fu_cmfb_hz when db_cmfb=0
 meas ac pm_cmfb_deg find ph_cmfb at=fu_cmfb_hz
 meas ac loopgain_cmfb_db find db_cmfb at=10
+
+* Sweep each holding loop with voltage then current injection
+alter @icmp[acmag]=0
+alter @vp1a[acmag]=1
+ac dec 20 10 1g
+alter @vp1a[acmag]=0
+alter @ip1a[acmag]=1
+ac dec 20 10 1g
+alter @ip1a[acmag]=0
+alter @vp1b[acmag]=1
+ac dec 20 10 1g
+alter @vp1b[acmag]=0
+alter @ip1b[acmag]=1
+ac dec 20 10 1g
+alter @ip1b[acmag]=0
+alter @vp2a[acmag]=1
+ac dec 20 10 1g
+alter @vp2a[acmag]=0
+alter @ip2a[acmag]=1
+ac dec 20 10 1g
+alter @ip2a[acmag]=0
+alter @vp2b[acmag]=1
+ac dec 20 10 1g
+alter @vp2b[acmag]=0
+alter @ip2b[acmag]=1
+ac dec 20 10 1g
+
+* Combine the holding-loop injections
+let tv = -ac9.v(ha1)/ac9.v(ga1)
+let ti = ac10.i(vp1a)/(1 - ac10.i(vp1a))
+let t_hold1a = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac11.v(hb1)/ac11.v(gb1)
+let ti = ac12.i(vp1b)/(1 - ac12.i(vp1b))
+let t_hold1b = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac13.v(ha2)/ac13.v(ga2)
+let ti = ac14.i(vp2a)/(1 - ac14.i(vp2a))
+let t_hold2a = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac15.v(hb2)/ac15.v(gb2)
+let ti = ac16.i(vp2b)/(1 - ac16.i(vp2b))
+let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
+
+* Margin of each holding loop
+setplot ac16
+let db_hold1a = db(t_hold1a)
+let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
+let db_hold1b = db(t_hold1b)
+let ph_hold1b = 180 + 180/pi*cph(t_hold1b)
+let db_hold2a = db(t_hold2a)
+let ph_hold2a = 180 + 180/pi*cph(t_hold2a)
+let db_hold2b = db(t_hold2b)
+let ph_hold2b = 180 + 180/pi*cph(t_hold2b)
+meas ac fu_hold1a_hz when db_hold1a=0
+meas ac pm_hold1a_deg find ph_hold1a at=fu_hold1a_hz
+meas ac loopgain_hold1a_db find db_hold1a at=10
+meas ac fu_hold1b_hz when db_hold1b=0
+meas ac pm_hold1b_deg find ph_hold1b at=fu_hold1b_hz
+meas ac loopgain_hold1b_db find db_hold1b at=10
+meas ac fu_hold2a_hz when db_hold2a=0
+meas ac pm_hold2a_deg find ph_hold2a at=fu_hold2a_hz
+meas ac loopgain_hold2a_db find db_hold2a at=10
+meas ac fu_hold2b_hz when db_hold2b=0
+meas ac pm_hold2b_deg find ph_hold2b at=fu_hold2b_hz
+meas ac loopgain_hold2b_db find db_hold2b at=10
+
+* Report the loop with the smallest margin
+let pm_vdsbuf_deg = pm_hold1a_deg
+let fu_vdsbuf_hz = fu_hold1a_hz
+let loopgain_vdsbuf_db = loopgain_hold1a_db
+if pm_hold1b_deg < pm_vdsbuf_deg
+  let pm_vdsbuf_deg = pm_hold1b_deg
+  let fu_vdsbuf_hz = fu_hold1b_hz
+  let loopgain_vdsbuf_db = loopgain_hold1b_db
+end
+if pm_hold2a_deg < pm_vdsbuf_deg
+  let pm_vdsbuf_deg = pm_hold2a_deg
+  let fu_vdsbuf_hz = fu_hold2a_hz
+  let loopgain_vdsbuf_db = loopgain_hold2a_db
+end
+if pm_hold2b_deg < pm_vdsbuf_deg
+  let pm_vdsbuf_deg = pm_hold2b_deg
+  let fu_vdsbuf_hz = fu_hold2b_hz
+  let loopgain_vdsbuf_db = loopgain_hold2b_db
+end
+print fu_vdsbuf_hz pm_vdsbuf_deg loopgain_vdsbuf_db
 .endc
 .end

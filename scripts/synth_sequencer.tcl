@@ -8,7 +8,8 @@ set output [lindex $argv 0]
 # Keep to plain cells with the usual four supply pins
 set avoid {-dont_use *lpflow* -dont_use *probe* -dont_use *clkinvlp* -dont_use *_0}
 
-# Read and elaborate
+# Read the cell views and the RTL
+read_liberty -lib $liberty
 read_slang rtl/sequencer.sv --top sequencer
 hierarchy -check -top sequencer
 

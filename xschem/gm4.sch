@@ -355,44 +355,6 @@ C {devices/lab_pin.sym} 1780 640 0 0 {name=l70 lab=vbc}
 C {devices/lab_pin.sym} 1820 610 0 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1820 640 0 1 {name=l72 lab=vdd}
 T {0.25 uA, copy of MB3} 1860 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=MB8
-L=16
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l73 lab=vbd}
-C {devices/lab_pin.sym} -20 860 0 0 {name=l74 lab=ibias}
-C {devices/lab_pin.sym} 20 890 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 20 860 0 1 {name=l76 lab=vss}
-T {0.25 uA} 60 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 860 0 0 {name=MB9
-L=8
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 890 0 1 {name=l77 lab=vbd}
-C {devices/lab_pin.sym} 340 860 0 0 {name=l78 lab=vbd}
-C {devices/lab_pin.sym} 380 830 0 1 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 380 860 0 1 {name=l80 lab=vdd}
-T {weak diode, 0.15 V under vbc} 420 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 860 0 0 {name=MB6
 L=4
 W=1
@@ -526,696 +488,6 @@ C {devices/lab_pin.sym} 700 1080 0 0 {name=l106 lab=vcn}
 C {devices/lab_pin.sym} 740 1110 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 740 1080 0 1 {name=l108 lab=vss}
 T {sets 0.1 V across MM1 and MM2} 780 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1080 0 0 {name=MLAT
-L=8
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 1050 0 1 {name=l109 lab=ta}
-C {devices/lab_pin.sym} 1060 1080 0 0 {name=l110 lab=ibias}
-C {devices/lab_pin.sym} 1100 1110 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1100 1080 0 1 {name=l112 lab=vss}
-T {tail, 0.5 uA} 1140 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1080 0 0 {name=MLA1
-L=10
-W=60
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 1050 0 1 {name=l113 lab=fa1}
-C {devices/lab_pin.sym} 1420 1080 0 0 {name=l114 lab=vcref}
-C {devices/lab_pin.sym} 1460 1110 0 1 {name=l115 lab=ta}
-C {devices/lab_pin.sym} 1460 1080 0 1 {name=l116 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 1500 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1080 0 0 {name=MLA2
-L=10
-W=60
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 1050 0 1 {name=l117 lab=fa2}
-C {devices/lab_pin.sym} 1780 1080 0 0 {name=l118 lab=da}
-C {devices/lab_pin.sym} 1820 1110 0 1 {name=l119 lab=ta}
-C {devices/lab_pin.sym} 1820 1080 0 1 {name=l120 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 1860 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=RLA1
-L=680
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l122 lab=fa1}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l123 lab=vss}
-T {700 k top load, matches better than a PMOS source} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 1300 0 0 {name=RLA2
-L=680
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 360 1270 0 1 {name=l124 lab=vdd}
-C {devices/lab_pin.sym} 360 1330 0 1 {name=l125 lab=fa2}
-C {devices/lab_pin.sym} 340 1300 0 0 {name=l126 lab=vss}
-T {700 k top load, matches better than a PMOS source} 420 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1300 0 0 {name=MLA3
-L=10
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 1330 0 1 {name=l127 lab=fa1c}
-C {devices/lab_pin.sym} 700 1300 0 0 {name=l128 lab=vbc}
-C {devices/lab_pin.sym} 740 1270 0 1 {name=l129 lab=fa1}
-C {devices/lab_pin.sym} 740 1300 0 1 {name=l130 lab=vdd}
-T {folding cascode} 780 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1300 0 0 {name=MLA4
-L=10
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 1330 0 1 {name=l131 lab=fa2c}
-C {devices/lab_pin.sym} 1060 1300 0 0 {name=l132 lab=vbc}
-C {devices/lab_pin.sym} 1100 1270 0 1 {name=l133 lab=fa2}
-C {devices/lab_pin.sym} 1100 1300 0 1 {name=l134 lab=vdd}
-T {folding cascode} 1140 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1300 0 0 {name=MLA9
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 1330 0 1 {name=l135 lab=ka}
-C {devices/lab_pin.sym} 1420 1300 0 0 {name=l136 lab=vbd}
-C {devices/lab_pin.sym} 1460 1270 0 1 {name=l137 lab=fa1c}
-C {devices/lab_pin.sym} 1460 1300 0 1 {name=l138 lab=vdd}
-T {second cascode, equalises the fold drains} 1500 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1300 0 0 {name=MLA10
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 1330 0 1 {name=l139 lab=ga}
-C {devices/lab_pin.sym} 1780 1300 0 0 {name=l140 lab=vbd}
-C {devices/lab_pin.sym} 1820 1270 0 1 {name=l141 lab=fa2c}
-C {devices/lab_pin.sym} 1820 1300 0 1 {name=l142 lab=vdd}
-T {second cascode, equalises the fold drains} 1860 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=MLA5a
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1490 0 1 {name=l143 lab=kas}
-C {devices/lab_pin.sym} -20 1520 0 0 {name=l144 lab=ka}
-C {devices/lab_pin.sym} 20 1550 0 1 {name=l145 lab=kasb}
-C {devices/lab_pin.sym} 20 1520 0 1 {name=l146 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 60 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1520 0 0 {name=MLA5b
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 1490 0 1 {name=l147 lab=kasb}
-C {devices/lab_pin.sym} 340 1520 0 0 {name=l148 lab=ka}
-C {devices/lab_pin.sym} 380 1550 0 1 {name=l149 lab=kasc}
-C {devices/lab_pin.sym} 380 1520 0 1 {name=l150 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 420 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1520 0 0 {name=MLA5c
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 1490 0 1 {name=l151 lab=kasc}
-C {devices/lab_pin.sym} 700 1520 0 0 {name=l152 lab=ka}
-C {devices/lab_pin.sym} 740 1550 0 1 {name=l153 lab=kasd}
-C {devices/lab_pin.sym} 740 1520 0 1 {name=l154 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 780 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1520 0 0 {name=MLA5d
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 1490 0 1 {name=l155 lab=kasd}
-C {devices/lab_pin.sym} 1060 1520 0 0 {name=l156 lab=ka}
-C {devices/lab_pin.sym} 1100 1550 0 1 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 1100 1520 0 1 {name=l158 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1140 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1520 0 0 {name=MLA6a
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 1490 0 1 {name=l159 lab=gas}
-C {devices/lab_pin.sym} 1420 1520 0 0 {name=l160 lab=ka}
-C {devices/lab_pin.sym} 1460 1550 0 1 {name=l161 lab=gasb}
-C {devices/lab_pin.sym} 1460 1520 0 1 {name=l162 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1500 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1520 0 0 {name=MLA6b
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 1490 0 1 {name=l163 lab=gasb}
-C {devices/lab_pin.sym} 1780 1520 0 0 {name=l164 lab=ka}
-C {devices/lab_pin.sym} 1820 1550 0 1 {name=l165 lab=gasc}
-C {devices/lab_pin.sym} 1820 1520 0 1 {name=l166 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1860 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1740 0 0 {name=MLA6c
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1710 0 1 {name=l167 lab=gasc}
-C {devices/lab_pin.sym} -20 1740 0 0 {name=l168 lab=ka}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l169 lab=gasd}
-C {devices/lab_pin.sym} 20 1740 0 1 {name=l170 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 60 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1740 0 0 {name=MLA6d
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 1710 0 1 {name=l171 lab=gasd}
-C {devices/lab_pin.sym} 340 1740 0 0 {name=l172 lab=ka}
-C {devices/lab_pin.sym} 380 1770 0 1 {name=l173 lab=vss}
-C {devices/lab_pin.sym} 380 1740 0 1 {name=l174 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 420 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1740 0 0 {name=MLA7
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 1710 0 1 {name=l175 lab=ka}
-C {devices/lab_pin.sym} 700 1740 0 0 {name=l176 lab=vcm}
-C {devices/lab_pin.sym} 740 1770 0 1 {name=l177 lab=kas}
-C {devices/lab_pin.sym} 740 1740 0 1 {name=l178 lab=vss}
-T {cascode, equalises the mirror drains} 780 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1740 0 0 {name=MLA8
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 1710 0 1 {name=l179 lab=ga}
-C {devices/lab_pin.sym} 1060 1740 0 0 {name=l180 lab=vcm}
-C {devices/lab_pin.sym} 1100 1770 0 1 {name=l181 lab=gas}
-C {devices/lab_pin.sym} 1100 1740 0 1 {name=l182 lab=vss}
-T {cascode, equalises the mirror drains} 1140 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1740 0 0 {name=CLA model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1710 0 1 {name=l183 lab=vdd}
-C {devices/lab_pin.sym} 1440 1770 0 1 {name=l184 lab=ga}
-T {2 pF, dominant pole of the loop} 1500 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1740 0 0 {name=MLBT
-L=8
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 1710 0 1 {name=l185 lab=tb}
-C {devices/lab_pin.sym} 1780 1740 0 0 {name=l186 lab=ibias}
-C {devices/lab_pin.sym} 1820 1770 0 1 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 1820 1740 0 1 {name=l188 lab=vss}
-T {tail, 0.5 uA} 1860 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1960 0 0 {name=MLB1
-L=10
-W=60
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1930 0 1 {name=l189 lab=fb1}
-C {devices/lab_pin.sym} -20 1960 0 0 {name=l190 lab=vcref}
-C {devices/lab_pin.sym} 20 1990 0 1 {name=l191 lab=tb}
-C {devices/lab_pin.sym} 20 1960 0 1 {name=l192 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 60 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1960 0 0 {name=MLB2
-L=10
-W=60
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 1930 0 1 {name=l193 lab=fb2}
-C {devices/lab_pin.sym} 340 1960 0 0 {name=l194 lab=db}
-C {devices/lab_pin.sym} 380 1990 0 1 {name=l195 lab=tb}
-C {devices/lab_pin.sym} 380 1960 0 1 {name=l196 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 420 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 1960 0 0 {name=RLB1
-L=680
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 720 1930 0 1 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 720 1990 0 1 {name=l198 lab=fb1}
-C {devices/lab_pin.sym} 700 1960 0 0 {name=l199 lab=vss}
-T {700 k top load, matches better than a PMOS source} 780 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1960 0 0 {name=RLB2
-L=680
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1080 1930 0 1 {name=l200 lab=vdd}
-C {devices/lab_pin.sym} 1080 1990 0 1 {name=l201 lab=fb2}
-C {devices/lab_pin.sym} 1060 1960 0 0 {name=l202 lab=vss}
-T {700 k top load, matches better than a PMOS source} 1140 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1960 0 0 {name=MLB3
-L=10
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 1990 0 1 {name=l203 lab=fb1c}
-C {devices/lab_pin.sym} 1420 1960 0 0 {name=l204 lab=vbc}
-C {devices/lab_pin.sym} 1460 1930 0 1 {name=l205 lab=fb1}
-C {devices/lab_pin.sym} 1460 1960 0 1 {name=l206 lab=vdd}
-T {folding cascode} 1500 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1960 0 0 {name=MLB4
-L=10
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 1990 0 1 {name=l207 lab=fb2c}
-C {devices/lab_pin.sym} 1780 1960 0 0 {name=l208 lab=vbc}
-C {devices/lab_pin.sym} 1820 1930 0 1 {name=l209 lab=fb2}
-C {devices/lab_pin.sym} 1820 1960 0 1 {name=l210 lab=vdd}
-T {folding cascode} 1860 2000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2180 0 0 {name=MLB9
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2210 0 1 {name=l211 lab=kb}
-C {devices/lab_pin.sym} -20 2180 0 0 {name=l212 lab=vbd}
-C {devices/lab_pin.sym} 20 2150 0 1 {name=l213 lab=fb1c}
-C {devices/lab_pin.sym} 20 2180 0 1 {name=l214 lab=vdd}
-T {second cascode, equalises the fold drains} 60 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 2180 0 0 {name=MLB10
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 2210 0 1 {name=l215 lab=gb}
-C {devices/lab_pin.sym} 340 2180 0 0 {name=l216 lab=vbd}
-C {devices/lab_pin.sym} 380 2150 0 1 {name=l217 lab=fb2c}
-C {devices/lab_pin.sym} 380 2180 0 1 {name=l218 lab=vdd}
-T {second cascode, equalises the fold drains} 420 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2180 0 0 {name=MLB5a
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 2150 0 1 {name=l219 lab=kbs}
-C {devices/lab_pin.sym} 700 2180 0 0 {name=l220 lab=kb}
-C {devices/lab_pin.sym} 740 2210 0 1 {name=l221 lab=kbsb}
-C {devices/lab_pin.sym} 740 2180 0 1 {name=l222 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 780 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2180 0 0 {name=MLB5b
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 2150 0 1 {name=l223 lab=kbsb}
-C {devices/lab_pin.sym} 1060 2180 0 0 {name=l224 lab=kb}
-C {devices/lab_pin.sym} 1100 2210 0 1 {name=l225 lab=kbsc}
-C {devices/lab_pin.sym} 1100 2180 0 1 {name=l226 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1140 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2180 0 0 {name=MLB5c
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 2150 0 1 {name=l227 lab=kbsc}
-C {devices/lab_pin.sym} 1420 2180 0 0 {name=l228 lab=kb}
-C {devices/lab_pin.sym} 1460 2210 0 1 {name=l229 lab=kbsd}
-C {devices/lab_pin.sym} 1460 2180 0 1 {name=l230 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1500 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2180 0 0 {name=MLB5d
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 2150 0 1 {name=l231 lab=kbsd}
-C {devices/lab_pin.sym} 1780 2180 0 0 {name=l232 lab=kb}
-C {devices/lab_pin.sym} 1820 2210 0 1 {name=l233 lab=vss}
-C {devices/lab_pin.sym} 1820 2180 0 1 {name=l234 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1860 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MLB6a
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l235 lab=gbs}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l236 lab=kb}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l237 lab=gbsb}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l238 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 60 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2400 0 0 {name=MLB6b
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 2370 0 1 {name=l239 lab=gbsb}
-C {devices/lab_pin.sym} 340 2400 0 0 {name=l240 lab=kb}
-C {devices/lab_pin.sym} 380 2430 0 1 {name=l241 lab=gbsc}
-C {devices/lab_pin.sym} 380 2400 0 1 {name=l242 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 420 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2400 0 0 {name=MLB6c
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 2370 0 1 {name=l243 lab=gbsc}
-C {devices/lab_pin.sym} 700 2400 0 0 {name=l244 lab=kb}
-C {devices/lab_pin.sym} 740 2430 0 1 {name=l245 lab=gbsd}
-C {devices/lab_pin.sym} 740 2400 0 1 {name=l246 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 780 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2400 0 0 {name=MLB6d
-L=20
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 2370 0 1 {name=l247 lab=gbsd}
-C {devices/lab_pin.sym} 1060 2400 0 0 {name=l248 lab=kb}
-C {devices/lab_pin.sym} 1100 2430 0 1 {name=l249 lab=vss}
-C {devices/lab_pin.sym} 1100 2400 0 1 {name=l250 lab=vss}
-T {quarter of L = 80, low gm against the input pair} 1140 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2400 0 0 {name=MLB7
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 2370 0 1 {name=l251 lab=kb}
-C {devices/lab_pin.sym} 1420 2400 0 0 {name=l252 lab=vcm}
-C {devices/lab_pin.sym} 1460 2430 0 1 {name=l253 lab=kbs}
-C {devices/lab_pin.sym} 1460 2400 0 1 {name=l254 lab=vss}
-T {cascode, equalises the mirror drains} 1500 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=MLB8
-L=2
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 2370 0 1 {name=l255 lab=gb}
-C {devices/lab_pin.sym} 1780 2400 0 0 {name=l256 lab=vcm}
-C {devices/lab_pin.sym} 1820 2430 0 1 {name=l257 lab=gbs}
-C {devices/lab_pin.sym} 1820 2400 0 1 {name=l258 lab=vss}
-T {cascode, equalises the mirror drains} 1860 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2620 0 0 {name=CLB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 2590 0 1 {name=l259 lab=vdd}
-C {devices/lab_pin.sym} 0 2650 0 1 {name=l260 lab=gb}
-T {2 pF, dominant pole of the loop} 60 2660 0 0 0.2 0.2 {}
 C {devices/capa.sym} 360 2620 0 0 {name=Cw_da
 m=1
 value=3f
@@ -1272,3 +544,23 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 360 2810 0 1 {name=l273 lab=vcref}
 C {devices/lab_pin.sym} 360 2870 0 1 {name=l274 lab=vss}
 T {wire load estimate} 420 2880 0 0 0.2 0.2 {}
+C {vdsbuf.sym} 1080 1080 0 0 {name=XHA}
+C {devices/lab_pin.sym} 980 1040 0 0 {name=l400 lab=vcref}
+C {devices/lab_pin.sym} 980 1060 0 0 {name=l401 lab=da}
+C {devices/lab_pin.sym} 980 1080 0 0 {name=l402 lab=ibias}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l403 lab=vbc}
+C {devices/lab_pin.sym} 980 1120 0 0 {name=l405 lab=vcm}
+C {devices/lab_pin.sym} 1180 1080 0 1 {name=l406 lab=ga}
+C {devices/lab_pin.sym} 1080 980 0 1 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} 1080 1180 0 1 {name=l408 lab=vss}
+T {holds da at vcref} 1100 1200 0 0 0.2 0.2 {}
+C {vdsbuf.sym} 1080 1440 0 0 {name=XHB}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l409 lab=vcref}
+C {devices/lab_pin.sym} 980 1420 0 0 {name=l410 lab=db}
+C {devices/lab_pin.sym} 980 1440 0 0 {name=l411 lab=ibias}
+C {devices/lab_pin.sym} 980 1460 0 0 {name=l412 lab=vbc}
+C {devices/lab_pin.sym} 980 1480 0 0 {name=l414 lab=vcm}
+C {devices/lab_pin.sym} 1180 1440 0 1 {name=l415 lab=gb}
+C {devices/lab_pin.sym} 1080 1340 0 1 {name=l416 lab=vdd}
+C {devices/lab_pin.sym} 1080 1540 0 1 {name=l417 lab=vss}
+T {holds db at vcref} 1100 1560 0 0 0.2 0.2 {}
