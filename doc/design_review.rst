@@ -114,14 +114,14 @@ Second review
      - clk is a 200 kHz pin clock and clkgen divides it by two, so the chop
        phases have a 50% duty cycle whatever the duty cycle of clk. The
        sequencer counts chop cycles.
-     - residual_offset with the clock through clkgen, and the clkgen bench's
-       duty error and phase skew
+     - chop_duty and chop_skew (clock bench, pin clock at 45% and 55%
+       duty), and residual_offset with the phases from clkgen
    * - 13
      - out is the C2 node. A 20 pF load raises Q to 0.89, moves the cutoff
        below 1.5 kHz at ss and stretches wake-up past 1 ms, while every
        unloaded bench passes.
      - Serious
      - The load on out is at most 5 pF with no DC current, stated in the
-       datasheet and allowed for in C2. filter_ac runs at 0 pF and 5 pF,
+       pin table and allowed for in C2. filter_ac runs at 0 pF and 5 pF,
        chain_tran and function at 5 pF.
      - filter_f3db at both loads, wakeup and filter_ripple
