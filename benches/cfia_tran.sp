@@ -1,22 +1,13 @@
 CFIA chopped transient at 0 and +-1 mV
 
 .include spice/cfia.sp
+.include spice/filter.sp
+.include spice/clkgen.sp
+.include spice/channel.sp
 
 * Supplies
-vsup vdd 0 {vdd}
-vpd pd 0 0
-
-* Bias
-iin vdd ib_in 1u
-ifb vdd ib_fb 1u
-ifc vdd ib_fc 1u
-icm vdd ib_cm 1u
-
-* Chop clock, 100 kHz, complementary, through a driver resistance
-vphi phisrc 0 pulse(0 {vdd} 0 2n 2n 4.998u 10u)
-vphib phibsrc 0 pulse({vdd} 0 0 2n 2n 4.998u 10u)
-rphi phisrc phi 500
-rphib phibsrc phib 500
+vdd vdd 0 {vdd}
+vss vss 0 0
 
 * Thermopile at 0.3 V, 0 then +1 mV then -1 mV differential
 vtp tp 0 pwl(0 0.3 70u 0.3 70.1u 0.3005 135u 0.3005 135.1u 0.2995 200u 0.2995)
@@ -24,16 +15,26 @@ vtn tn 0 pwl(0 0.3 70u 0.3 70.1u 0.2995 135u 0.2995 135.1u 0.3005 200u 0.3005)
 rsp tp inp 40k
 rsn tn inn 40k
 
-* Amplifier and filter input estimate
-xdut inp inn phi phib pd ib_in ib_fb ib_fc ib_cm outp outn vdd 0 cfia
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
+* 200 kHz clock, pd low
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
+rclk clk_src clk 50
+vpd pd_src 0 0
+rpd pd_src pd 1k
 
-.save v(outp) v(outn)
+* Filter held at vref, so its first transconductor loads the amplifier
+vhold hold_src 0 {vdd}
+rhold hold_src hold 1k
+vref vref_src 0 0.35
+rref vref_src vref 100
+
+xdut inp inn clk pd hold vref out phi vdd vss channel
+cload out 0 5p
+
+.save v(xdut.outp) v(xdut.outn)
 
 .control
 set num_threads=1
 tran 10n 200u 0 20n
-wrdata cfia_tran.txt v(outp,outn)
+wrdata cfia_tran.txt v(xdut.outp,xdut.outn)
 .endc
 .end

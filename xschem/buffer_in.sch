@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {tail diode, 0.09 V overdrive for ss headroom} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MTA
 L=2
-W=64
-nf=8
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,11 +91,11 @@ C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {8 uA tail, 8x the diode} 1200 240 0 0 0.2 0.2 {}
+T {6 uA tail, leaves the input pair 0.3 V above its loads} 1200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=MIA1
-L=1
-W=40
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,11 +110,11 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l17 sig_type=std_logic lab=mirrora}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l18 sig_type=std_logic lab=ka}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=taila}
-T {40 um2, small input charge for fast chop settling, weak inversion} 1520 240 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MIA2
-L=1
-W=40
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=taila}
-T {40 um2, small input charge for fast chop settling, weak inversion} 1840 240 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MLA1
 L=2
 W=4
@@ -169,23 +169,23 @@ C {devices/lab_pin.sym} 540 450 0 0 {name=l31 sig_type=std_logic lab=foota2}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {small load, its mirror pole far above the loop} 560 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 420 0 0 {name=RLA1
-L=88.83
+L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 390 0 0 {name=l33 sig_type=std_logic lab=foota1}
 C {devices/lab_pin.sym} 840 450 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {100 kOhm degeneration, load noise current falls to 4kT/R} 870 460 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 870 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 420 0 0 {name=RLA2
-L=88.83
+L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 390 0 0 {name=l36 sig_type=std_logic lab=foota2}
 C {devices/lab_pin.sym} 1160 450 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 420 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {100 kOhm degeneration, load noise current falls to 4kT/R} 1190 460 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 1190 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MFA
 L=2
 W=8
@@ -233,10 +233,10 @@ C {devices/lab_pin.sym} 200 610 0 0 {name=l47 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l48 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 230 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 640 0 0 {name=CCA model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 640 0 0 {name=CCA model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 0 0 {name=l50 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l51 sig_type=std_logic lab=zeroa}
-T {0.29 pF Miller capacitance, local loop near 8 MHz} 550 680 0 0 0.2 0.2 {}
+T {0.58 pF Miller capacitance, local loop near 6 MHz} 550 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 640 0 0 {name=MPA
 L=1
 W=10
@@ -289,8 +289,8 @@ C {devices/lab_pin.sym} 200 890 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {wire load estimate} 230 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 860 0 0 {name=MTB
 L=2
-W=64
-nf=8
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -305,11 +305,11 @@ C {devices/lab_pin.sym} 540 890 0 0 {name=l66 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l67 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 540 830 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 860 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {8 uA tail, 8x the diode} 560 900 0 0 0.2 0.2 {}
+T {6 uA tail, leaves the input pair 0.3 V above its loads} 560 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=MIB1
-L=1
-W=40
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -324,11 +324,11 @@ C {devices/lab_pin.sym} 860 890 0 0 {name=l70 sig_type=std_logic lab=mirrorb}
 C {devices/lab_pin.sym} 820 860 0 0 {name=l71 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} 860 830 0 0 {name=l72 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 860 860 0 0 {name=l73 sig_type=std_logic lab=tailb}
-T {40 um2, small input charge for fast chop settling, weak inversion} 880 900 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 880 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 860 0 0 {name=MIB2
-L=1
-W=40
-nf=4
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 1180 890 0 0 {name=l74 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 1140 860 0 0 {name=l75 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1180 830 0 0 {name=l76 sig_type=std_logic lab=tailb}
 C {devices/lab_pin.sym} 1180 860 0 0 {name=l77 sig_type=std_logic lab=tailb}
-T {40 um2, small input charge for fast chop settling, weak inversion} 1200 900 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1200 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 860 0 0 {name=MLB1
 L=2
 W=4
@@ -383,23 +383,23 @@ C {devices/lab_pin.sym} 1820 890 0 0 {name=l84 sig_type=std_logic lab=footb2}
 C {devices/lab_pin.sym} 1820 860 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {small load, its mirror pole far above the loop} 1840 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1080 0 0 {name=RLB1
-L=88.83
+L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 1050 0 0 {name=l86 sig_type=std_logic lab=footb1}
 C {devices/lab_pin.sym} 200 1110 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 1080 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {100 kOhm degeneration, load noise current falls to 4kT/R} 230 1120 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 230 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 1080 0 0 {name=RLB2
-L=88.83
+L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 1050 0 0 {name=l89 sig_type=std_logic lab=footb2}
 C {devices/lab_pin.sym} 520 1110 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {100 kOhm degeneration, load noise current falls to 4kT/R} 550 1120 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 550 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
 L=2
 W=8
@@ -447,10 +447,10 @@ C {devices/lab_pin.sym} 1480 1050 0 0 {name=l100 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 1480 1110 0 0 {name=l101 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1050 0 0 {name=l103 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 1800 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
-T {0.29 pF Miller capacitance, local loop near 8 MHz} 1830 1120 0 0 0.2 0.2 {}
+T {0.58 pF Miller capacitance, local loop near 6 MHz} 1830 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
 L=1
 W=10

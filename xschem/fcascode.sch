@@ -191,8 +191,8 @@ C {devices/lab_pin.sym} 1180 420 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {6 uA top source, strong inversion for low noise} 1200 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MCP
 L=2
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,11 +207,11 @@ C {devices/lab_pin.sym} 1500 450 0 0 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1460 420 0 0 {name=l40 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1500 390 0 0 {name=l41 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1500 420 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {2 uA PMOS cascode, long for output resistance} 1520 460 0 0 0.2 0.2 {}
+T {2 uA PMOS cascode, 128 um2 against residual offset} 1520 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 420 0 0 {name=MNP
 L=2
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 1820 390 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l44 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l45 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {2 uA NMOS cascode, lvt for low vcn} 1840 460 0 0 0.2 0.2 {}
+T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MFP
 L=4
 W=12
@@ -286,8 +286,8 @@ C {devices/lab_pin.sym} 860 640 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {6 uA top source, strong inversion for low noise} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 640 0 0 {name=MCN
 L=2
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -302,11 +302,11 @@ C {devices/lab_pin.sym} 1180 670 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1140 640 0 0 {name=l60 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1180 610 0 0 {name=l61 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {2 uA PMOS cascode, long for output resistance} 1200 680 0 0 0.2 0.2 {}
+T {2 uA PMOS cascode, 128 um2 against residual offset} 1200 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 640 0 0 {name=MNN
 L=2
-W=8
-nf=1
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 1500 610 0 0 {name=l63 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1460 640 0 0 {name=l64 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1500 670 0 0 {name=l65 sig_type=std_logic lab=nn}
 C {devices/lab_pin.sym} 1500 640 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {2 uA NMOS cascode, lvt for low vcn} 1520 680 0 0 0.2 0.2 {}
+T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1520 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MFN
 L=4
 W=12
