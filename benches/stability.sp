@@ -224,28 +224,55 @@ let tv = -ac7.v(r2c)/ac7.v(sensecm)
 let ti = ac8.i(vcmp)/(1 - ac8.i(vcmp))
 let t_cmfb = (tv*ti - 1)/(tv + ti + 2)
 
-* Unity crossing and margin of each loop
+* Gain and phase of each loop
 setplot ac8
-let db_bufin = db(t_bufin)
-let ph_bufin = 180 + 180/pi*cph(t_bufin)
-let db_buffb = db(t_buffb)
-let ph_buffb = 180 + 180/pi*cph(t_buffb)
+let db_buffer_in = db(t_bufin)
+let ph_buffer_in = 180 + 180/pi*cph(t_bufin)
+let db_buffer_fb = db(t_buffb)
+let ph_buffer_fb = 180 + 180/pi*cph(t_buffb)
 let db_cfia = db(t_cfia)
 let ph_cfia = 180 + 180/pi*cph(t_cfia)
 let db_cmfb = db(t_cmfb)
 let ph_cmfb = 180 + 180/pi*cph(t_cmfb)
-meas ac fu_buffer_in_hz when db_bufin=0
-meas ac pm_buffer_in_deg find ph_bufin at=fu_buffer_in_hz
-meas ac loopgain_buffer_in_db find db_bufin at=10
-meas ac fu_buffer_fb_hz when db_buffb=0
-meas ac pm_buffer_fb_deg find ph_buffb at=fu_buffer_fb_hz
-meas ac loopgain_buffer_fb_db find db_buffb at=10
-meas ac fu_cfia_hz when db_cfia=0
-meas ac pm_cfia_deg find ph_cfia at=fu_cfia_hz
+meas ac loopgain_buffer_in_db find db_buffer_in at=10
+meas ac loopgain_buffer_fb_db find db_buffer_fb at=10
 meas ac loopgain_cfia_db find db_cfia at=10
-meas ac fu_cmfb_hz when db_cmfb=0
-meas ac pm_cmfb_deg find ph_cmfb at=fu_cmfb_hz
 meas ac loopgain_cmfb_db find db_cmfb at=10
+
+* Take the worst margin over every unity crossing of each loop
+* A loop may cross 0 dB more than once, and the last crossing can be the one
+* that oscillates. A loop that never crosses leaves its figures unset, so the
+* run fails instead of passing.
+let frequency_hz = real(frequency)
+let points = length(frequency_hz)
+foreach loop buffer_in buffer_fb cfia cmfb
+  let loop_db = db_$loop
+  let loop_ph = ph_$loop
+  let index = 1
+  let worst_pm = 1000
+  let worst_fu = 0
+  while index < points
+    let below = loop_db[index-1]
+    let above = loop_db[index]
+    if below*above le 0
+      if below ne above
+        let share = below/(below - above)
+        let crossing_ph = loop_ph[index-1] + share*(loop_ph[index] - loop_ph[index-1])
+        if crossing_ph lt worst_pm
+          let worst_pm = crossing_ph
+          let worst_fu = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+        end
+      end
+    end
+    let index = index + 1
+  end
+  if worst_fu gt 0
+    let pm_{$loop}_deg = worst_pm
+    let fu_{$loop}_hz = worst_fu
+  end
+end
+print fu_buffer_in_hz pm_buffer_in_deg fu_buffer_fb_hz pm_buffer_fb_deg
+print fu_cfia_hz pm_cfia_deg fu_cmfb_hz pm_cmfb_deg
 
 * Sweep each holding loop with voltage then current injection
 alter @icmp[acmag]=0
@@ -287,7 +314,7 @@ let tv = -ac15.v(hb2)/ac15.v(gb2)
 let ti = ac16.i(vp2b)/(1 - ac16.i(vp2b))
 let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
 
-* Margin of each holding loop
+* Margin of each holding loop, worst crossing as above
 setplot ac16
 let db_hold1a = db(t_hold1a)
 let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
@@ -297,20 +324,40 @@ let db_hold2a = db(t_hold2a)
 let ph_hold2a = 180 + 180/pi*cph(t_hold2a)
 let db_hold2b = db(t_hold2b)
 let ph_hold2b = 180 + 180/pi*cph(t_hold2b)
-meas ac fu_hold1a_hz when db_hold1a=0
-meas ac pm_hold1a_deg find ph_hold1a at=fu_hold1a_hz
 meas ac loopgain_hold1a_db find db_hold1a at=10
-meas ac fu_hold1b_hz when db_hold1b=0
-meas ac pm_hold1b_deg find ph_hold1b at=fu_hold1b_hz
 meas ac loopgain_hold1b_db find db_hold1b at=10
-meas ac fu_hold2a_hz when db_hold2a=0
-meas ac pm_hold2a_deg find ph_hold2a at=fu_hold2a_hz
 meas ac loopgain_hold2a_db find db_hold2a at=10
-meas ac fu_hold2b_hz when db_hold2b=0
-meas ac pm_hold2b_deg find ph_hold2b at=fu_hold2b_hz
 meas ac loopgain_hold2b_db find db_hold2b at=10
+let frequency_hz = real(frequency)
+let points = length(frequency_hz)
+foreach loop hold1a hold1b hold2a hold2b
+  let loop_db = db_$loop
+  let loop_ph = ph_$loop
+  let index = 1
+  let worst_pm = 1000
+  let worst_fu = 0
+  while index < points
+    let below = loop_db[index-1]
+    let above = loop_db[index]
+    if below*above le 0
+      if below ne above
+        let share = below/(below - above)
+        let crossing_ph = loop_ph[index-1] + share*(loop_ph[index] - loop_ph[index-1])
+        if crossing_ph lt worst_pm
+          let worst_pm = crossing_ph
+          let worst_fu = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+        end
+      end
+    end
+    let index = index + 1
+  end
+  if worst_fu gt 0
+    let pm_{$loop}_deg = worst_pm
+    let fu_{$loop}_hz = worst_fu
+  end
+end
 
-* Report the loop with the smallest margin
+* Report the holding loop with the smallest margin
 let pm_vdsbuf_deg = pm_hold1a_deg
 let fu_vdsbuf_hz = fu_hold1a_hz
 let loopgain_vdsbuf_db = loopgain_hold1a_db
