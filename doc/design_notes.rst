@@ -2,18 +2,105 @@ Design notes
 ============
 
 Each entry is a failure met while the channel was built, with its cause and
-the fix that the design or bench now carries. Figures name the run that made
-them, and all of them come from the schematic.
+the fix that the design or bench now carries. Every figure here comes from
+the schematic, from the ``signoff sim`` bench and corner that it names.
 
-Failures met
-------------
+Amplifier
+---------
+
+Residual offset from the folded-cascode cascodes
+    cfia_tran at tt gave a residual offset of -13 to 20 uV over ten mismatch
+    samples. With the mismatch of fcascode alone switched off, three of the
+    samples fell from 20.1, -13.1 and 3.9 uV to under 0.3 uV, and no other
+    cell moved them. The threshold mismatch of the cascodes at W = 8 um is
+    outside every chopper, so it appears at the output as a baseband error.
+    The cascodes are now W = 64 um in eight fingers, and the same bench gives
+    about +-2.7 uV.
+
+Gain spread from the input buffer's degenerated pair
+    The 100 kOhm degeneration of buffer_in dropped 0.4 V and left the input
+    device on the feedback side about 0.19 V from triode at 1 uA of bias, and
+    0.06 V at 1.3 uA. The follower gain then rose above one with bias-mirror
+    mismatch (1.028 in one sample, gain 101.7), and at ff, where the bias
+    gives 1.5 uA, one sample reached a gain of 117.8. The tail is now 6 uA and
+    the degeneration 50 kOhm. This cost noise, 40.7 to 47.1 nV/rtHz at tt.
+
+Gain against raw offset
+    The raw offset reached about three times the planned 1.5 mV at three
+    sigma, and the output square reached +-0.5 V in one sample. The gain error
+    grows with the square (about +0.2% at 150 mV, -3.2% at 510 mV). The
+    buffer_in pairs dominate it, so they are now W = 80 um, L = 2 um. Their
+    Miller capacitors had to double to 0.58 pF, because the buffer loop
+    otherwise had 16 degrees of margin. The slower buffer loop lowers the
+    nominal gain by 1.3%, so the R2 units are 1.8% longer than the R1 units.
+
+A buffer loop that crossed unity three times
+    The first stability bench took the phase margin at the first 0 dB
+    crossing. buffer_in's loop crossed at 17.8, 25.1 and 35.5 MHz, and the
+    last crossing had -2.2 degrees, so a loop reported at 81 degrees
+    oscillated at 23 MHz in transient. The bench now takes the worst margin
+    over every crossing of each loop.
+
+Filter
+------
+
+Holding-amplifier cascodes in triode
+    The levels bench showed the folding cascodes of the drain-holding
+    amplifier in triode at every corner, by 42 to 164 mV. The mirror gate
+    (about 1.17 V) and two stacked PMOS cascodes did not fit under the
+    resistor-loaded fold. The second cascodes are gone and the mirror is
+    wider, which leaves at least 73 mV at every corner and takes the
+    systematic holding error from 1.8 mV to 0.1 mV at ss.
+
+Cascode threshold error through the fold resistor
+    A threshold mismatch in the fold cascodes reached the holding loop's
+    input as about dVt/(R gm), some 0.45 mV. Wider cascodes and a 930 kOhm
+    load halve the loop's offset. The loop still dominates the filter
+    offset, at about 0.46 mV sigma and 14 mV of output per mV.
+
+Open failures
+-------------
+
+These were met in the whole run of ``signoff run signoff/shrewchop.toml``
+and are not mended yet. Each stands in ``signoff/pending``.
+
+Sequencer never releases hold at ss
+    In the function bench at ss, out stays at vref for the whole 2.1 ms while
+    the supply current of 36.5 uA (57.5 uA at tt) shows the analog
+    blocks on, so the channel gain reads 0.0004. The same channel at ss with
+    hold driven by the bench (chain_tran) works. The cause is not found yet.
+
+Amplifier outliers at ss
+    cfia_tran at ss has one sample with a gain of 79.5 and another with a
+    residual offset of -18.5 uV, while the other samples stay near the tt
+    figures. buffer_in has only about 3 dB of gain margin near 25 to 28 MHz
+    at ss, which is the first suspect.
+
+Channel gain at ff
+    The function bench gives a channel gain of 106.0 at ff, while cfia_tran
+    gives 100.4 to 101.2 there, so about 5% comes from the filter or from the
+    output common mode, which sits 98 mV above vocm at ff.
+
+Benches and build
+-----------------
 
 Channel benches ran past the 30-minute limit
     The first function bench (2.1 ms of the whole channel) had not finished
-    after 30 minutes at tt. Its ``tran`` step of 20 ns also set the largest
-    time step, so ngspice took at least 105,000 steps even where nothing
-    moved. The channel benches now give a step of 100 ns and leave the
-    chopping edges to the simulator's error control.
+    after 30 minutes at tt. Its ``tran`` step of 20 ns also bounded the time
+    step. The channel benches now use a step of 100 ns and leave the
+    chopping edges to the simulator's error control, and the function bench
+    runs at reltol = 1e-3, which its figures allow. It takes about 20 minutes
+    at tt.
+
+No operating point in power-down
+    With pd high at the start, the amplifier's nodes float and ngspice found
+    no DC operating point. The function and powerdown benches now ramp vdd
+    from zero with pd high (``uic``), as the chip powers up.
+
+Trapezoidal ringing in long settling runs
+    A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the
+    buffer nodes under trapezoidal integration, which corrupted a last-point
+    sample. The levels bench uses Gear integration.
 
 Sequencer netlist failed Yosys's check
     ``check -assert`` reported ``hold`` and ``ready`` as undriven, because the
@@ -21,7 +108,125 @@ Sequencer netlist failed Yosys's check
     see. The synthesis script now reads the cell library with
     ``read_liberty -lib`` first.
 
-Bench figures from the supply parameter
+Supply parameter inside ``.control``
     ``{vdd}`` is replaced in the netlist but not inside ``.control``, so a
     threshold written as ``{vdd}/2`` there fails. Benches take the supply
     from ``v(vdd)`` instead.
+
+Operating point at ss, -40 C, 1.62 V
+------------------------------------
+
+``make levels`` (``signoff sim benches/levels.toml levels --corner ss``)
+runs the channel with +2 mV across the thermopile, pd and hold low and the
+clock stopped with phi low, and prints each level of the plan and the
+vds - vdsat margin of every device that must stay saturated. The table gives
+that run on the present design at ss, and for comparison at tt and ff
+(``LEVELS_CORNER=tt`` and ``ff``). The plan's levels are those of ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Node
+     - Plan at ss
+     - ss
+     - tt
+     - ff
+     - Fits
+   * - inp, inn
+     - 0.30 V
+     - 0.301, 0.299 V
+     - 0.301, 0.299 V
+     - 0.301, 0.299 V
+     - yes
+   * - R1 ends (sink margin)
+     - 0.30 V, saturated
+     - 0.299, 0.301 V (175 mV)
+     - 0.298, 0.300 V (118 mV)
+     - 0.298, 0.300 V (58 mV)
+     - yes
+   * - buffer_in tails (margin)
+     - about 1.47 V, 0.15 V kept
+     - 1.420 V (131 mV)
+     - 1.309 V (396 mV)
+     - 1.219 V (641 mV)
+     - yes, 19 mV short of 0.15 V at ss
+   * - buffer_in pass gates
+     - about 0.9 V
+     - 0.862, 0.874 V
+     - 0.811, 0.821 V
+     - 0.771, 0.780 V
+     - yes
+   * - summing nodes x (top sources)
+     - vdd - 0.25 V
+     - 1.393 V (110 mV)
+     - 1.459 V (178 mV)
+     - 1.525 V (246 mV)
+     - yes, 23 mV above the plan at ss
+   * - outp, outn
+     - vocm +- 0.175 V
+     - 0.505, 0.303 V
+     - 0.597, 0.395 V
+     - 0.694, 0.490 V
+     - yes
+   * - vocm, R2 centre tap
+     - 0.40 V
+     - 0.404, 0.404 V
+     - 0.449, 0.496 V
+     - 0.494, 0.592 V
+     - no, the common mode sits 47 mV above vocm at tt and 98 mV at ff
+   * - output sinks, cascode
+     - saturated
+     - 110 mV, 106 mV
+     - 134 mV, 129 mV
+     - 158 mV, 153 mV
+     - yes
+   * - buffer_fb tails
+     - up to 1.47 V
+     - 1.239, 1.438 V
+     - 1.247, 1.446 V
+     - 1.286, 1.485 V
+     - yes
+   * - buffer_fb sinks
+     - saturated
+     - 16 mV
+     - 22 mV
+     - 28 mV
+     - no, too thin
+   * - filter gates
+     - 0.125 V to 0.575 V
+     - 0.303 V to 0.556 V
+     - 0.350 V to 0.597 V
+     - 0.490 V to 0.694 V
+     - yes at ss, where the window is set
+   * - out (mirror margin)
+     - up to 0.575 V
+     - 0.556 V (76 mV)
+     - 0.552 V (93 mV)
+     - 0.555 V (112 mV)
+     - yes
+   * - triode drains - vcref
+     - 0
+     - 0.1 mV
+     - 0.0 mV
+     - -0.3 mV
+     - yes
+   * - VC
+     - about 0.086 V
+     - 0.073 V
+     - 0.104 V
+     - 0.136 V
+     - no, 16% low at ss
+   * - triode margin
+     - above 30 mV
+     - 329 mV or more
+     - 661 mV or more
+     - 919 mV or more
+     - yes
+
+Three levels do not fit, and each stands in ``signoff/pending`` until it is
+mended: the output common mode drifts above vocm towards ff, the buffer_fb
+sinks keep too little vds - vdsat, and VC is 16% low at ss. The first run
+of this bench, before the amplifier changes above, found the amplifier
+latched at ff (outp and outn at 1.848 V, R1 ends near 0 V). The present
+design no longer latches there.

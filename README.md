@@ -1,0 +1,140 @@
+# shrewchop
+
+shrewchop is a chopper-stabilised readout channel for the thermopile of a
+duty-cycled thermal gas-flow meter, on SKY130 (sky130A, 1.8 V devices). It
+amplifies the thermopile voltage by 100 with an input-referred noise of
+60 nV/√Hz or better, filters it with a second-order Butterworth Gm-C low-pass
+at 2 kHz and delivers it single-ended around a reference pin. It runs from
+1.62 V to 1.98 V and from -40 °C to 85 °C.
+
+The amplifier is a chopped current-feedback instrumentation amplifier (CFIA).
+Transmission-gate choppers at 100 kHz modulate the input and the fed-back
+output ahead of two buffers that force them across a matched R1 and R2, and
+the difference of the two currents is demodulated at the low-impedance nodes
+of a folded-cascode output stage. The design ports the amplifier and filter of
+"Description of the differential readout chain and design of the Gm-C filter"
+(chapter 3 of a university thesis in Italian, title in translation) from a
+3.3 V process to the 1.8 V devices of SKY130.
+
+```
+ thermopile     ┌─────────┐   ┌───────────┐ vin/R1  ┌─────────┐   ┌───────────┐ outp  ┌──────────────┐
+ inp ─40 kΩ─┬──►│ chopper ├──►│ buffer_in ├───┬────►│ chopper ├──►│ fcascode  ├──┬───►│ filter       ├──► out
+ inn ─40 kΩ─┘   │  (mod)  │   │   + R1    │   │ x   │ (demod) │ s │ + chopper │  │outn│ 2 × gm4,     │
+                └─────────┘   └───────────┘   │     └─────────┘   │ + cmfb    │  │    │ C1, C2 30 pF │◄── vref, hold
+                ┌─────────┐   ┌───────────┐   │                   └───────────┘  │    └──────────────┘
+           ┌───►│ chopper ├──►│ buffer_fb ├───┘ vout/R2                          │
+           │    │  (fb)   │   │   + R2    │                                      │
+           │    └─────────┘   └───────────┘                                      │
+           └─────────────────────────────────────────────────────────────────────┘
+ bias (beta multiplier with start-up and pd) feeds every block. clkgen divides clk by two
+ into phi and phib. The sequencer holds the filter at vref after pd falls, then asserts ready.
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | Thermopile, 0.3 V common mode, ±2 mV full scale |
+| clk | input | 200 kHz clock. It is divided by two, so its duty cycle does not reach the choppers |
+| pd | input | Power-down, active high. It must be high while vdd ramps, because there is no power-on reset |
+| hc0 to hc3 | input | Hold length in chop cycles after pd falls, 5 to 15 (8 by default) |
+| vref | input | Output reference, 0.34 V to 0.36 V |
+| out | output | vref + 100 (inp - inn), filtered. Load at most 5 pF, with no DC current |
+| ready | output | High once the filter hold has ended |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+## Results
+
+The figures below come from the schematic (transistor level, with junction
+areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 °C)
+unless the row says otherwise. Each names the `signoff sim` bench that made
+it. Rows over a mismatch run give the mean plus or minus three sigma.
+Rows that are not met yet stand in `signoff/pending` with their figures.
+
+| Row | Limit | Figure at tt | Bench | Status |
+|---|---|---|---|---|
+| Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz | noise | met at every corner |
+| Residual input offset, 10 samples | within ±10 µV | -5.1 to 5.6 µV | cfia_tran | met at tt and ff, not at ss |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 98.3 to 101.6 | cfia_tran | met at tt and ff, not at ss |
+| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1973 Hz and 1961 Hz (peaking 0 dB and 0.09 dB) | filter_ac | met at every corner |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.17 mV p-p | chain_tran | met at every corner |
+| Offset at out, 8 samples | within ±25 mV | -12.4 to 23.3 mV | chain_tran | met at tt and ff, not at ss |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 662 µs | function | met at tt and ff, not at ss |
+| Supply current | at most 200 µA at tt | 57.5 µA | function | met |
+| Power-down current at 85 °C, ff | at most 1 µA | 0.17 µA (ff) | powerdown | met |
+| Channel gain after ready, typical corner | 96 to 104 | 100.2 | function | met |
+| Channel gain after ready, every corner | 96 to 104 | 100.2 | function | met at tt, not at ss or ff |
+| Phase margin, current-feedback loop | at least 45° | 74.6° | stability | met at every corner |
+| Phase margin, common-mode loop | at least 45° | 61.4° | stability | met at every corner |
+| Phase margin, input buffer loops | at least 45° | 89.1° | stability | met at every corner |
+| Phase margin, feedback buffer loops | at least 45° | 63.1° | stability | met at every corner |
+| Phase margin, filter holding loops | at least 45° | 61.3° | stability | met at every corner |
+| Bias start-up from pd release | at most 50 µs | 0.14 µs | startup | met at every corner |
+| Chop phase duty error, clk at 45% and 55% | at most 0.1 ns | 0.01 ns | clock | met at every corner |
+| Skew between phi and phib, clk at 45% and 55% | at most 0.1 ns | 0.02 ns | clock | met at every corner |
+| Model gain against the transistors | at most 1% | none | model | the model is not built yet |
+| Sequencer bench failures, reset unknowns | 0 | none | logic | the Icarus bench is not built yet |
+| Sequencer routing violations, setup and hold slack | 0, at least 0 ns | none | flow | the flow script is not built yet |
+| Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | none | drift | the bench is not built yet |
+| Residual input offset (stretch) | within ±3 µV | -5.1 to 5.6 µV | cfia_tran | not met |
+
+Every figure comes from one whole run, `signoff run signoff/shrewchop.toml`,
+whose per-corner values it leaves in `build/signoff/shrewchop/spec/values.csv`.
+The chop duty and skew rows are the project's own, added because the chop
+phases must not inherit the duty cycle of clk.
+
+![Wake-up and step response](doc/function_tt.png)
+
+The plot shows out - vref in the function bench at tt: pd falls at 20 µs, the
+filter is held at vref for eight chop cycles, then follows +1 mV × 100 and,
+from 1.3 ms, -1 mV × 100. It is drawn by `scripts/plot_function.py` from that
+run's `function.txt`.
+
+`signoff run signoff/shrewchop.toml` runs every bench at tt, ss
+(1.62 V, -40 °C) and ff (1.98 V, 85 °C). Its last line is the verdict, and
+only SIGNOFF PASS is signed off. The channel is not signed off yet, and its
+open items are listed in `signoff/pending`.
+
+## Setting up
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off
+command), ngspice, xschem, Yosys (with read_slang built in) and Icarus
+Verilog, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). Two
+commands install the rest:
+
+```
+apt-get install -y make patch
+python3 -m pip install -r requirements.txt
+```
+
+## Building and checking
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the leaf schematics into `build/xschem` and synthesises the sequencer onto sky130_fd_sc_hd into `build/logic` |
+| `make test` | Runs the unit tests of the measurement scripts (`python3 -m pytest -q tests`) |
+| `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
+
+While you work on a block, `signoff sim signoff/shrewchop.toml BENCH --corner tt`
+runs one bench at one corner.
+
+`.ci/run` installs what the project uses, builds everything from source,
+passes the tests and runs the sign-off, printing the time of each stage.
+On 8 cores the last CI run took CI_MINUTES minutes in all, of which the
+sign-off took SIGNOFF_MINUTES. That is above the 30-minute aim, because the function
+bench simulates 2.1 ms of the whole channel with the sequencer at each
+corner, about 20 minutes each, and the mismatch runs of cfia_tran and
+chain_tran come on top.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells: chopper, buffer_in, buffer_fb, rarray, fcascode, cmfb, gm4, vdsbuf, bias |
+| `spice/` | Hand-written levels: clkgen, cfia, filter, channel, shrewchop |
+| `rtl/` | The wake-up sequencer in SystemVerilog |
+| `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/` |
+| `python/shrewchop/` | Waveform measurements used by the post scripts |
+| `scripts/` | Sequencer synthesis and its conversion to a SPICE netlist |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review and design notes |
