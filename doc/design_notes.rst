@@ -64,11 +64,15 @@ Open failures
 These were met in the whole run of ``signoff run signoff/shrewchop.toml``
 and are not mended yet. Each stands in ``signoff/pending``.
 
-Sequencer never releases hold at ss
-    In the function bench at ss, out stays at vref for the whole 2.1 ms while
-    the supply current of 36.5 uA (57.5 uA at tt) shows the analog
-    blocks on, so the channel gain reads 0.0004. The same channel at ss with
-    hold driven by the bench (chain_tran) works. The cause is not found yet.
+Clock stopped at ss under a relaxed tolerance
+    In the function bench at ss, out stayed at vref for the whole 2.1 ms and
+    the channel gain read 0.0004. A probe run of the same deck showed phi
+    stuck high from 40 us, so the sequencer never counted. clkgen and the
+    sequencer alone from the same supply ramp at ss release hold at 115 us
+    with the project's reltol of 1e-4, and miss edges and never release it
+    with the reltol of 1e-3 that the function bench had been given to run
+    faster. The divide-by-two flop is mis-simulated, not the design. The
+    function bench is back at the project's tolerance.
 
 Amplifier outliers at ss
     cfia_tran at ss has one sample with a gain of 79.5 and another with a
@@ -88,9 +92,9 @@ Channel benches ran past the 30-minute limit
     The first function bench (2.1 ms of the whole channel) had not finished
     after 30 minutes at tt. Its ``tran`` step of 20 ns also bounded the time
     step. The channel benches now use a step of 100 ns and leave the
-    chopping edges to the simulator's error control, and the function bench
-    runs at reltol = 1e-3, which its figures allow. It takes about 20 minutes
-    at tt.
+    chopping edges to the simulator's error control. A reltol of 1e-3 made
+    the function bench a third faster but broke its clock at ss (see above),
+    so it runs at the project's 1e-4.
 
 No operating point in power-down
     With pd high at the start, the amplifier's nodes float and ngspice found

@@ -37,7 +37,7 @@ of a folded-cascode output stage. The design ports the amplifier and filter of
 | inp, inn | input | Thermopile, 0.3 V common mode, ±2 mV full scale |
 | clk | input | 200 kHz clock. It is divided by two, so its duty cycle does not reach the choppers |
 | pd | input | Power-down, active high. It must be high while vdd ramps, because there is no power-on reset |
-| hc0 to hc3 | input | Hold length in chop cycles after pd falls, 5 to 15 (8 by default) |
+| hc0 to hc3 | input | Hold length in chop cycles after pd falls, 5 to 15. The benches use 8 |
 | vref | input | Output reference, 0.34 V to 0.36 V |
 | out | output | vref + 100 (inp - inn), filtered. Load at most 5 pF, with no DC current |
 | ready | output | High once the filter hold has ended |
@@ -47,8 +47,9 @@ of a folded-cascode output stage. The design ports the amplifier and filter of
 
 The figures below come from the schematic (transistor level, with junction
 areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 °C)
-unless the row says otherwise. Each names the `signoff sim` bench that made
-it. Rows over a mismatch run give the mean plus or minus three sigma.
+unless the row says otherwise. Each row names the bench that made it in the
+whole sign-off run. Rows over a mismatch run give the mean plus or minus
+three sigma, or the worst sample where every sample must hold.
 Rows that are not met yet stand in `signoff/pending` with their figures.
 
 | Row | Limit | Figure at tt | Bench | Status |
@@ -98,9 +99,10 @@ open items are listed in `signoff/pending`.
 ## Setting up
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
-command), ngspice, xschem, Yosys (with read_slang built in) and Icarus
-Verilog, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). Two
-commands install the rest:
+command), ngspice, xschem and Yosys (with read_slang built in), and the
+sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). CI also checks for Icarus
+Verilog, which the sequencer's testbench will use. Two commands install the
+rest:
 
 ```
 apt-get install -y make patch
@@ -114,6 +116,7 @@ python3 -m pip install -r requirements.txt
 | `make` | Netlists the leaf schematics into `build/xschem` and synthesises the sequencer onto sky130_fd_sc_hd into `build/logic` |
 | `make test` | Runs the unit tests of the measurement scripts (`python3 -m pytest -q tests`) |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
+| `make levels` | Prints the channel's operating point at ss, outside CI (`LEVELS_CORNER=tt` for another corner) |
 
 While you work on a block, `signoff sim signoff/shrewchop.toml BENCH --corner tt`
 runs one bench at one corner.
@@ -135,6 +138,6 @@ chain_tran come on top.
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/` |
 | `python/shrewchop/` | Waveform measurements used by the post scripts |
-| `scripts/` | Sequencer synthesis and its conversion to a SPICE netlist |
+| `scripts/` | Sequencer synthesis, its conversion to a SPICE netlist, and the README's plot |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review and design notes |
