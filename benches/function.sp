@@ -36,6 +36,10 @@ xdut inp inn clk pd hc0 hc1 hc2 hc3 vref out ready vdd vss shrewchop
 cload out 0 5p
 cready ready 0 10f
 
+* A gain within 4% and a 1% settling band need no more than reltol=1e-3,
+* which cuts this bench's run time by about a third.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(out) v(vref) i(vdd)

@@ -62,17 +62,22 @@ Open failures
 -------------
 
 These were met in the whole run of ``signoff run signoff/shrewchop.toml``
-and are not mended yet. Each stands in ``signoff/pending``.
+and are not mended yet. Each stands in ``signoff/pending``. The filter
+offset at ss (25.47 mV) is covered under Filter above.
 
-Clock stopped at ss under a relaxed tolerance
-    In the function bench at ss, out stayed at vref for the whole 2.1 ms and
-    the channel gain read 0.0004. A probe run of the same deck showed phi
-    stuck high from 40 us, so the sequencer never counted. clkgen and the
-    sequencer alone from the same supply ramp at ss release hold at 115 us
-    with the project's reltol of 1e-4, and miss edges and never release it
-    with the reltol of 1e-3 that the function bench had been given to run
-    faster. The divide-by-two flop is mis-simulated, not the design. The
-    function bench is back at the project's tolerance.
+Chop clock stops in the function bench
+    In the function bench at ss, out stays at vref for the whole 2.1 ms and
+    the channel gain reads 0.0004. A probe run of the same deck showed phi
+    stuck high from 40 us, so the sequencer never counts. clkgen and the
+    sequencer alone, from the same supply ramp at ss, release hold at 115 us
+    under the project's reltol of 1e-4 and never release it under the
+    function bench's 1e-3. The function bench at 1e-4 (run once outside CI)
+    then works at ss (gain 97.3, wake-up 846 us) and gives 106.1 at ff, but
+    at tt its output collapses near 1.95 ms (gain 63.9). The fault therefore
+    follows the simulator's steps rather than one corner. The retiming flops
+    of clkgen sample the divider on the same clock edge that moves it, and
+    that race is the first suspect. It is not mended yet, so the recorded
+    run stays the one at 1e-3.
 
 Amplifier outliers at ss
     cfia_tran at ss has one sample with a gain of 79.5 and another with a
@@ -92,9 +97,9 @@ Channel benches ran past the 30-minute limit
     The first function bench (2.1 ms of the whole channel) had not finished
     after 30 minutes at tt. Its ``tran`` step of 20 ns also bounded the time
     step. The channel benches now use a step of 100 ns and leave the
-    chopping edges to the simulator's error control. A reltol of 1e-3 made
-    the function bench a third faster but broke its clock at ss (see above),
-    so it runs at the project's 1e-4.
+    chopping edges to the simulator's error control, and the function bench
+    runs at reltol = 1e-3, about a third faster. It takes about 20 minutes at
+    tt.
 
 No operating point in power-down
     With pd high at the start, the amplifier's nodes float and ngspice found
