@@ -123,9 +123,9 @@ runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the last CI run took 29 minutes in all (1751 s), of which the
-sign-off took 1732 s, just inside the 30-minute aim. The function bench sets
-that time, because it simulates 2.1 ms of the whole channel with the
+On 8 cores the last CI run took 33 minutes in all (1991 s), of which the
+sign-off took 1978 s, above the 30-minute aim (an earlier run of the same
+benches took 29 minutes). The function bench sets that time, because it simulates 2.1 ms of the whole channel with the
 sequencer at each corner, about 20 minutes each.
 
 ## Layout of the project
