@@ -52,66 +52,9 @@ icmp 0 sensecm dc 0 ac 0
 
 * Filter with both gm4 wired from their pieces
 * gm4_open is gm4 with each holding amplifier's output (ha, hb) brought out apart from
-* its pass gate (ga, gb), so a probe can sit between them. Keep its devices exactly as in
-* xschem/gm4.sch.
+* its pass gate (ga, gb), so a probe can sit between them.
 .subckt gm4_open v1 v2 v3 v4 out vcref ibias vdd vss ha ga hb gb
-XMT1A t1 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT1B da v1 t1 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT3A t3 v3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT3B da v3 t3 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT2A t2 v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT2B db v2 t2 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT4A t4 v4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMT4B db v4 t4 vdd sky130_fd_pr__pfet_01v8_lvt L=17 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMPA ma ga da vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMPB out gb db vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMM1 mx ma vss vss sky130_fd_pr__nfet_01v8 L=20 W=80 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMM2 my ma vss vss sky130_fd_pr__nfet_01v8 L=20 W=80 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMM3 ma vcn mx vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMM4 out vcn my vss sky130_fd_pr__nfet_01v8 L=2 W=20 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB2 vbc ibias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB3 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB4 vcn vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB6 vcm vbc vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB7a vcm vcm vcmb vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB7b vcmb vcm vcmc vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB7c vcmc vcm vcmd vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB7d vcmd vcm vcme vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB7e vcme vcm vss vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMB5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=10 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Cw_da da vss 3f m=1
-Cw_db db vss 3f m=1
-Cw_ga ga vss 2f m=1
-Cw_gb gb vss 2f m=1
-Cw_ma ma vss 3f m=1
-Cw_out out vss 5f m=1
-Cw_vcref vcref vss 5f m=1
+xcore v1 v2 v3 v4 out vcref ibias da db ga gb vbc vcm vdd vss gm4core
 xha vcref da ha ibias vbc vcm vdd vss vdsbuf
 xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
 .ends gm4_open
@@ -239,40 +182,6 @@ meas ac loopgain_buffer_fb_db find db_buffer_fb at=10
 meas ac loopgain_cfia_db find db_cfia at=10
 meas ac loopgain_cmfb_db find db_cmfb at=10
 
-* Take the worst margin over every unity crossing of each loop
-* A loop may cross 0 dB more than once, and the last crossing can be the one
-* that oscillates. A loop that never crosses leaves its figures unset, so the
-* run fails instead of passing.
-let frequency_hz = real(frequency)
-let points = length(frequency_hz)
-foreach loop buffer_in buffer_fb cfia cmfb
-  let loop_db = db_$loop
-  let loop_ph = ph_$loop
-  let index = 1
-  let worst_pm = 1000
-  let worst_fu = 0
-  while index < points
-    let below = loop_db[index-1]
-    let above = loop_db[index]
-    if below*above le 0
-      if below ne above
-        let share = below/(below - above)
-        let crossing_ph = loop_ph[index-1] + share*(loop_ph[index] - loop_ph[index-1])
-        if crossing_ph lt worst_pm
-          let worst_pm = crossing_ph
-          let worst_fu = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
-        end
-      end
-    end
-    let index = index + 1
-  end
-  if worst_fu gt 0
-    let pm_{$loop}_deg = worst_pm
-    let fu_{$loop}_hz = worst_fu
-  end
-end
-print fu_buffer_in_hz pm_buffer_in_deg fu_buffer_fb_hz pm_buffer_fb_deg
-print fu_cfia_hz pm_cfia_deg fu_cmfb_hz pm_cmfb_deg
 
 * Sweep each holding loop with voltage then current injection
 alter @icmp[acmag]=0
@@ -314,7 +223,7 @@ let tv = -ac15.v(hb2)/ac15.v(gb2)
 let ti = ac16.i(vp2b)/(1 - ac16.i(vp2b))
 let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
 
-* Margin of each holding loop, worst crossing as above
+* Gain and phase of each holding loop
 setplot ac16
 let db_hold1a = db(t_hold1a)
 let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
@@ -328,9 +237,22 @@ meas ac loopgain_hold1a_db find db_hold1a at=10
 meas ac loopgain_hold1b_db find db_hold1b at=10
 meas ac loopgain_hold2a_db find db_hold2a at=10
 meas ac loopgain_hold2b_db find db_hold2b at=10
+
+* Take the worst margin over every unity crossing of each loop
+* A loop may cross 0 dB more than once, and the last crossing can be the one
+* that oscillates. A loop that never crosses leaves its figures unset, so the
+* run fails instead of passing.
+let db_buffer_in = ac8.db_buffer_in
+let ph_buffer_in = ac8.ph_buffer_in
+let db_buffer_fb = ac8.db_buffer_fb
+let ph_buffer_fb = ac8.ph_buffer_fb
+let db_cfia = ac8.db_cfia
+let ph_cfia = ac8.ph_cfia
+let db_cmfb = ac8.db_cmfb
+let ph_cmfb = ac8.ph_cmfb
 let frequency_hz = real(frequency)
 let points = length(frequency_hz)
-foreach loop hold1a hold1b hold2a hold2b
+foreach loop buffer_in buffer_fb cfia cmfb hold1a hold1b hold2a hold2b
   let loop_db = db_$loop
   let loop_ph = ph_$loop
   let index = 1
@@ -356,6 +278,8 @@ foreach loop hold1a hold1b hold2a hold2b
     let fu_{$loop}_hz = worst_fu
   end
 end
+print fu_buffer_in_hz pm_buffer_in_deg fu_buffer_fb_hz pm_buffer_fb_deg
+print fu_cfia_hz pm_cfia_deg fu_cmfb_hz pm_cmfb_deg
 
 * Report the holding loop with the smallest margin
 let pm_vdsbuf_deg = pm_hold1a_deg

@@ -132,7 +132,7 @@ sequencer at each corner, about 20 minutes each.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: chopper, buffer_in, buffer_fb, rarray, fcascode, cmfb, gm4, vdsbuf, bias |
+| `xschem/` | Leaf cells: chopper, buffer_in, buffer_fb, rarray, fcascode, cmfb, gm4 (gm4core and two vdsbuf), bias |
 | `spice/` | Hand-written levels: clkgen, cfia, filter, channel, shrewchop |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/` |
