@@ -8,8 +8,8 @@
 
 * supplies, ramped in 5 us with pd high
 * The run starts from zero on every node with the supply ramp, as the chip
-* powers up. A DC operating point in power-down has floating amplifier nodes,
-* and ngspice did not find one.
+* powers up, because in power-down the amplifier's nodes float and a run
+* from a DC operating point did not finish.
 vdd vdd 0 pwl(0 0 5u {vdd})
 vss vss 0 0
 

@@ -94,17 +94,14 @@ Benches and build
 -----------------
 
 Channel benches ran past the 30-minute limit
-    The first function bench (2.1 ms of the whole channel) had not finished
-    after 30 minutes at tt. Its ``tran`` step of 20 ns also bounded the time
-    step. The channel benches now use a step of 100 ns and leave the
-    chopping edges to the simulator's error control, and the function bench
-    runs at reltol = 1e-3, about a third faster. It takes about 20 minutes at
-    tt.
-
-No operating point in power-down
-    With pd high at the start, the amplifier's nodes float and ngspice found
-    no DC operating point. The function and powerdown benches now ramp vdd
-    from zero with pd high (``uic``), as the chip powers up.
+    The first function bench (2.1 ms of the whole channel, started from a DC
+    operating point with pd high, where the amplifier's nodes float) had not
+    finished after 30 minutes at tt, nor after 20 minutes with a print step
+    of 100 ns instead of 20 ns. It now starts from zero on every node with a
+    supply ramp and pd high (``uic``), as the chip powers up, and runs at
+    reltol = 1e-3, which brings it to about 20 minutes at tt. The share of
+    each change was not measured apart. The powerdown bench starts the same
+    way.
 
 Trapezoidal ringing in long settling runs
     A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the
