@@ -81,6 +81,10 @@ let vocm_v = (v(xdut.xamp.xcm.vocm))[last]
 print vocm_v
 let sense_v = (v(xdut.xamp.r2c))[last]
 print sense_v
+let cm_error_mv = 1000*(sense_v - vocm_v)
+print cm_error_mv
+let cm_trim_v = (v(xdut.xamp.xcm.vi))[last]
+print cm_trim_v
 
 * Feedback buffer tails
 let buffb_taila_v = (v(xdut.xamp.xbuffb.taila))[last]
@@ -91,6 +95,8 @@ print buffb_tailb_v
 * Filter gates and output
 let vref_v = (v(vref))[last]
 print vref_v
+let filter_p_v = (v(xdut.xfilter.p))[last]
+print filter_p_v
 let filter_a_v = (v(xdut.xfilter.a))[last]
 print filter_a_v
 let out_v = (v(out))[last]
@@ -233,23 +239,23 @@ print sat_cmfb_mi1_mv
 let sat_cmfb_mi2_mv = 1000*(abs(@m.xdut.xamp.xcm.xmi2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xcm.xmi2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_cmfb_mi2_mv
 * gm4 number 1
-let sat_gm1_mpa_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm1.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_gm1_mpa_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm1_mpa_mv
-let sat_gm1_mpb_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm1.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_gm1_mpb_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm1_mpb_mv
-let sat_gm1_mm1_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm1_mm1_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmm1.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm1_mm1_mv
-let sat_gm1_mm2_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm1_mm2_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm1_mm2_mv
-let sat_gm1_mm3_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm1_mm3_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmm3.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm1_mm3_mv
-let sat_gm1_mm4_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm1_mm4_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmm4.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm1_mm4_mv
-let sat_gm1_mb2_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm1_mb2_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm1_mb2_mv
-let sat_gm1_mb4_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmb4.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_gm1_mb4_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmb4.msky130_fd_pr__pfet_01v8[vdsat]))
 print sat_gm1_mb4_mv
-let sat_gm1_mb6_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmb6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xmb6.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_gm1_mb6_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmb6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xcore.xmb6.msky130_fd_pr__pfet_01v8[vdsat]))
 print sat_gm1_mb6_mv
 * gm4 number 1, holding amplifier a
 let sat_gm1ha_mt_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xha.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm1.xha.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -278,23 +284,23 @@ print sat_gm1hb_m3_mv
 let sat_gm1hb_m4_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xhb.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm1.xhb.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm1hb_m4_mv
 * gm4 number 2
-let sat_gm2_mpa_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm2.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_gm2_mpa_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm2_mpa_mv
-let sat_gm2_mpb_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm2.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_gm2_mpb_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm2_mpb_mv
-let sat_gm2_mm1_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm2_mm1_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmm1.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm2_mm1_mv
-let sat_gm2_mm2_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm2_mm2_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmm2.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm2_mm2_mv
-let sat_gm2_mm3_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm2_mm3_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmm3.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm2_mm3_mv
-let sat_gm2_mm4_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm2_mm4_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmm4.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm2_mm4_mv
-let sat_gm2_mb2_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_gm2_mb2_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
 print sat_gm2_mb2_mv
-let sat_gm2_mb4_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmb4.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_gm2_mb4_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmb4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmb4.msky130_fd_pr__pfet_01v8[vdsat]))
 print sat_gm2_mb4_mv
-let sat_gm2_mb6_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmb6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xmb6.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_gm2_mb6_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmb6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xcore.xmb6.msky130_fd_pr__pfet_01v8[vdsat]))
 print sat_gm2_mb6_mv
 * gm4 number 2, holding amplifier a
 let sat_gm2ha_mt_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xha.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xgm2.xha.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -323,22 +329,59 @@ print sat_gm2hb_m3_mv
 let sat_gm2hb_m4_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xhb.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xgm2.xhb.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print sat_gm2hb_m4_mv
 
+* Translator
+let sat_shift_mt1a_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmt1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmt1a.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mt1a_mv
+let sat_shift_mt1b_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmt1b.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mt1b_mv
+let sat_shift_mt2a_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmt2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmt2a.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mt2a_mv
+let sat_shift_mt2b_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmt2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmt2b.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mt2b_mv
+let sat_shift_m1a_mv = 1000*(abs(@m.xdut.xfilter.xshift.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xshift.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_shift_m1a_mv
+let sat_shift_m1b_mv = 1000*(abs(@m.xdut.xfilter.xshift.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xshift.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_shift_m1b_mv
+let sat_shift_m2a_mv = 1000*(abs(@m.xdut.xfilter.xshift.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xshift.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_shift_m2a_mv
+let sat_shift_m2b_mv = 1000*(abs(@m.xdut.xfilter.xshift.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfilter.xshift.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_shift_m2b_mv
+let sat_shift_msa_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmsa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmsa.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_shift_msa_mv
+let sat_shift_msb_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmsb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmsb.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_shift_msb_mv
+let sat_shift_mca_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmca.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_shift_mca_mv
+let sat_shift_mcb_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmcb.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_shift_mcb_mv
+let sat_shift_mpb_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmpb.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mpb_mv
+let sat_shift_mp2_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_shift_mp2_mv
+let sat_shift_mn2_mv = 1000*(abs(@m.xdut.xfilter.xshift.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfilter.xshift.xmn2.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_shift_mn2_mv
+* Common-mode trim
+let sat_cmfb_mj1_mv = 1000*(abs(@m.xdut.xamp.xcm.xmj1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xcm.xmj1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_cmfb_mj1_mv
+let sat_cmfb_mj2_mv = 1000*(abs(@m.xdut.xamp.xcm.xmj2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xcm.xmj2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print sat_cmfb_mj2_mv
+let sat_cmfb_mk2_mv = 1000*(abs(@m.xdut.xamp.xcm.xmk2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xcm.xmk2.msky130_fd_pr__nfet_01v8[vdsat]))
+print sat_cmfb_mk2_mv
+let sat_cmfb_mpi_mv = 1000*(abs(@m.xdut.xamp.xcm.xmpi.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xcm.xmpi.msky130_fd_pr__pfet_01v8[vdsat]))
+print sat_cmfb_mpi_mv
+
 * Triode margins, vgs - vth - vds in mV, on the inner half of each pair
-let triode_gm1_mt1b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm1_mt1b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm1_mt1b_mv
-let triode_gm1_mt2b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm1_mt2b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm1_mt2b_mv
-let triode_gm1_mt3b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vds]))
-print triode_gm1_mt3b_mv
-let triode_gm1_mt4b_mv = 1000*(abs(@m.xdut.xfilter.xgm1.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm1.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm1.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vds]))
-print triode_gm1_mt4b_mv
-let triode_gm2_mt1b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm2_mt1b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm2_mt1b_mv
-let triode_gm2_mt2b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm2_mt2b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm2_mt2b_mv
-let triode_gm2_mt3b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm2_mt3b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt3b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm2_mt3b_mv
-let triode_gm2_mt4b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm2_mt4b_mv = 1000*(abs(@m.xdut.xfilter.xgm2.xcore.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xdut.xfilter.xgm2.xcore.xmt4b.msky130_fd_pr__pfet_01v8_lvt[vds]))
 print triode_gm2_mt4b_mv
 .endc
 .end

@@ -2,8 +2,15 @@
 
 .subckt filter inp inn vref hold out ib_gm1 ib_gm2 vcref vdd vss
 
+* translate the amplifier output to the reference, p = vref + inp - inn
+* Both transconductors then see their inputs near vref, so their triode pairs
+* share one common mode and the gain no longer follows the amplifier's.
+xshift p vref inn inp p ib_gm1 vdd vss dda
+
 * integrator and follower
-xgm1 inp inn vref out a vcref ib_gm1 vdd vss gm4
+* The second pair of the integrator is gated off, which halves the current
+* that the holding loops and the output mirror must match.
+xgm1 p out vdd vdd a vcref ib_gm1 vdd vss gm4
 xgm2 a out a out out vcref ib_gm2 vdd vss gm4
 
 * C1 at node a, 29.9 pF beside 1.2 pF of gm4 gates

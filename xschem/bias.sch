@@ -128,14 +128,14 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l26 lab=vss}
 T {copies the core current} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 420 0 0 {name=RC
-L=98
+L=114.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 390 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l28 lab=vcref}
 C {devices/lab_pin.sym} 340 420 0 0 {name=l29 lab=vss}
-T {VC = I RC, unit of R1} 420 460 0 0 0.2 0.2 {}
+T {VC = I RC, 1.17 units of R1, centres the cutoff} 420 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 420 0 0 {name=MO1
 L=10
 W=3

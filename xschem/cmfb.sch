@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 220 420 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {balancing diode} 240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 420 0 0 {name=ML2
 L=4
-W=8
+W=9
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 540 390 0 0 {name=l29 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l30 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {1 uA diode, each sink takes half} 560 460 0 0 0.2 0.2 {}
+T {1.1 uA diode, each sink takes 0.45 so the trim only adds} 560 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=MS
 L=0.15
 W=1
@@ -378,3 +378,186 @@ C {devices/capa.sym} 840 1300 0 0 {name=Cw_tail m=1 value=2f footprint=1206 devi
 C {devices/lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load estimate} 870 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MJT
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l106 lab=pbias}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l107 lab=tj}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l108 lab=vdd}
+T {about 25 nA tail of the trimming amplifier} 60 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1560 0 0 {name=MJ1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1530 0 1 {name=l109 lab=tj}
+C {devices/lab_pin.sym} 340 1560 0 0 {name=l110 lab=sense}
+C {devices/lab_pin.sym} 380 1590 0 1 {name=l111 lab=kj}
+C {devices/lab_pin.sym} 380 1560 0 1 {name=l112 lab=tj}
+T {small gate on the R2 tap} 420 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1560 0 0 {name=MJ2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1530 0 1 {name=l113 lab=tj}
+C {devices/lab_pin.sym} 700 1560 0 0 {name=l114 lab=vocm}
+C {devices/lab_pin.sym} 740 1590 0 1 {name=l115 lab=vi}
+C {devices/lab_pin.sym} 740 1560 0 1 {name=l116 lab=tj}
+T {matches MJ1} 780 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1560 0 0 {name=MK1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 1530 0 1 {name=l117 lab=kj}
+C {devices/lab_pin.sym} 1060 1560 0 0 {name=l118 lab=kj}
+C {devices/lab_pin.sym} 1100 1590 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1100 1560 0 1 {name=l120 lab=vss}
+T {mirror diode} 1140 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1560 0 0 {name=MK2
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 1530 0 1 {name=l121 lab=vi}
+C {devices/lab_pin.sym} 1420 1560 0 0 {name=l122 lab=kj}
+C {devices/lab_pin.sym} 1460 1590 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1460 1560 0 1 {name=l124 lab=vss}
+T {mirror output} 1500 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1560 0 0 {name=CI model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1530 0 1 {name=l125 lab=vi}
+C {devices/lab_pin.sym} 1800 1590 0 1 {name=l126 lab=vss}
+T {3 pF, trim loop crosses near 30 kHz} 1860 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1780 0 0 {name=MNI
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1750 0 1 {name=l127 lab=pinj}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l128 lab=vi}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 20 1780 0 1 {name=l130 lab=vss}
+T {trim current, up to a few uA} 60 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1780 0 0 {name=MPD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1750 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 340 1780 0 0 {name=l132 lab=pinj}
+C {devices/lab_pin.sym} 380 1810 0 1 {name=l133 lab=pinj}
+C {devices/lab_pin.sym} 380 1780 0 1 {name=l134 lab=vdd}
+T {trim mirror diode} 420 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1780 0 0 {name=MPI
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1750 0 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 700 1780 0 0 {name=l136 lab=pinj}
+C {devices/lab_pin.sym} 740 1810 0 1 {name=l137 lab=vcmfb}
+C {devices/lab_pin.sym} 740 1780 0 1 {name=l138 lab=vdd}
+T {adds the trim current to the sink diode} 780 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1780 0 0 {name=MP
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 1750 0 1 {name=l139 lab=vi}
+C {devices/lab_pin.sym} 1060 1780 0 0 {name=l140 lab=pd}
+C {devices/lab_pin.sym} 1100 1810 0 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 1100 1780 0 1 {name=l142 lab=vss}
+T {clears the trim in power-down} 1140 1820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1440 1780 0 0 {name=Cw_vi
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1440 1750 0 1 {name=l143 lab=vi}
+C {devices/lab_pin.sym} 1440 1810 0 1 {name=l144 lab=vss}
+T {wire load estimate} 1500 1820 0 0 0.2 0.2 {}

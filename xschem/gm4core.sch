@@ -20,7 +20,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p13 lab=gb}
 C {devices/opin.sym} -400 -390 0 0 {name=p14 lab=vbc}
 C {devices/opin.sym} -400 -420 0 0 {name=p15 lab=vcm}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MT1A
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l1 lab=t1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=v1}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
-T {triode, upper half of L = 34, 252 nS per pair} 60 240 0 0 0.2 0.2 {}
+T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=MT1B
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -56,9 +56,9 @@ C {devices/lab_pin.sym} 380 230 0 1 {name=l5 lab=da}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l6 lab=v1}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l7 lab=t1}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l8 lab=vdd}
-T {triode, lower half of L = 34, 252 nS per pair} 420 240 0 0 0.2 0.2 {}
+T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 420 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=MT3A
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -75,9 +75,9 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l9 lab=t3}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l10 lab=v3}
 C {devices/lab_pin.sym} 740 170 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l12 lab=vdd}
-T {triode, upper half of L = 34, 252 nS per pair} 780 240 0 0 0.2 0.2 {}
+T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=MT3B
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -94,9 +94,9 @@ C {devices/lab_pin.sym} 1100 230 0 1 {name=l13 lab=da}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l14 lab=v3}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l15 lab=t3}
 C {devices/lab_pin.sym} 1100 200 0 1 {name=l16 lab=vdd}
-T {triode, lower half of L = 34, 252 nS per pair} 1140 240 0 0 0.2 0.2 {}
+T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 1140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=MT2A
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -113,9 +113,9 @@ C {devices/lab_pin.sym} 1460 230 0 1 {name=l17 lab=t2}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l18 lab=v2}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1460 200 0 1 {name=l20 lab=vdd}
-T {triode, upper half of L = 34, 252 nS per pair} 1500 240 0 0 0.2 0.2 {}
+T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 1500 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MT2B
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -132,9 +132,9 @@ C {devices/lab_pin.sym} 1820 230 0 1 {name=l21 lab=db}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 lab=v2}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l23 lab=t2}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l24 lab=vdd}
-T {triode, lower half of L = 34, 252 nS per pair} 1860 240 0 0 0.2 0.2 {}
+T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 420 0 0 {name=MT4A
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -151,9 +151,9 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=t4}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l26 lab=v4}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l28 lab=vdd}
-T {triode, upper half of L = 34, 252 nS per pair} 60 460 0 0 0.2 0.2 {}
+T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 420 0 0 {name=MT4B
-L=17
+L=20
 W=1
 nf=1
 mult=1
@@ -170,9 +170,9 @@ C {devices/lab_pin.sym} 380 450 0 1 {name=l29 lab=db}
 C {devices/lab_pin.sym} 340 420 0 0 {name=l30 lab=v4}
 C {devices/lab_pin.sym} 380 390 0 1 {name=l31 lab=t4}
 C {devices/lab_pin.sym} 380 420 0 1 {name=l32 lab=vdd}
-T {triode, lower half of L = 34, 252 nS per pair} 420 460 0 0 0.2 0.2 {}
+T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 420 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 420 0 0 {name=MPA
-L=4
+L=8
 W=1
 nf=1
 mult=1
@@ -189,9 +189,9 @@ C {devices/lab_pin.sym} 740 450 0 1 {name=l33 lab=ma}
 C {devices/lab_pin.sym} 700 420 0 0 {name=l34 lab=ga}
 C {devices/lab_pin.sym} 740 390 0 1 {name=l35 lab=da}
 C {devices/lab_pin.sym} 740 420 0 1 {name=l36 lab=vdd}
-T {holding loop pass, small gate load} 780 460 0 0 0.2 0.2 {}
+T {holding loop pass, long so the loop output keeps its margin at half current} 780 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 420 0 0 {name=MPB
-L=4
+L=8
 W=1
 nf=1
 mult=1
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1100 450 0 1 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l38 lab=gb}
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l39 lab=db}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=l40 lab=vdd}
-T {holding loop pass, small gate load} 1140 460 0 0 0.2 0.2 {}
+T {holding loop pass, long so the loop output keeps its margin at half current} 1140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 420 0 0 {name=MM1
 L=20
 W=80
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1820 420 0 1 {name=l48 lab=vss}
 T {mirror, large area for 0.2% match} 1860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MM3
 L=2
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -265,10 +265,10 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l49 lab=ma}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 lab=vcn}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l51 lab=mx}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l52 lab=vss}
-T {wide-swing cascode, weak inversion} 60 680 0 0 0.2 0.2 {}
+T {wide-swing cascode, wide for a low floor at 85 C} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 640 0 0 {name=MM4
 L=2
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 380 610 0 1 {name=l53 lab=out}
 C {devices/lab_pin.sym} 340 640 0 0 {name=l54 lab=vcn}
 C {devices/lab_pin.sym} 380 670 0 1 {name=l55 lab=my}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l56 lab=vss}
-T {wide-swing cascode, weak inversion} 420 680 0 0 0.2 0.2 {}
+T {wide-swing cascode, wide for a low floor at 85 C} 420 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MB1
 L=8
 W=2
@@ -477,7 +477,7 @@ C {devices/lab_pin.sym} 380 1080 0 1 {name=l104 lab=vss}
 T {fifth of L = 100, one step above the loop mirror gates} 420 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1080 0 0 {name=MB5
 L=10
-W=1.5
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,7 +493,7 @@ C {devices/lab_pin.sym} 740 1050 0 1 {name=l105 lab=vcn}
 C {devices/lab_pin.sym} 700 1080 0 0 {name=l106 lab=vcn}
 C {devices/lab_pin.sym} 740 1110 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 740 1080 0 1 {name=l108 lab=vss}
-T {sets 0.1 V across MM1 and MM2} 780 1120 0 0 0.2 0.2 {}
+T {sets about 0.1 V across MM1 and MM2} 780 1120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 360 2620 0 0 {name=Cw_da
 m=1
 value=3f

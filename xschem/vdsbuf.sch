@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 360 250 0 1 {name=l17 lab=f2}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l18 lab=vss}
 T {930 k top load, matches better than a PMOS source} 420 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 220 0 0 {name=M3
-L=10
-W=8
+L=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,10 +105,10 @@ C {devices/lab_pin.sym} 740 250 0 1 {name=l19 lab=k}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l20 lab=vbc}
 C {devices/lab_pin.sym} 740 190 0 1 {name=l21 lab=f1}
 C {devices/lab_pin.sym} 740 220 0 1 {name=l22 lab=vdd}
-T {folding cascode, wide so its Vt error through R stays near 0.1 mV} 780 260 0 0 0.2 0.2 {}
+T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} 780 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=M4
-L=10
-W=8
+L=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1100 250 0 1 {name=l23 lab=out}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l24 lab=vbc}
 C {devices/lab_pin.sym} 1100 190 0 1 {name=l25 lab=f2}
 C {devices/lab_pin.sym} 1100 220 0 1 {name=l26 lab=vdd}
-T {folding cascode, wide so its Vt error through R stays near 0.1 mV} 1140 260 0 0 0.2 0.2 {}
+T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} 1140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M5a
 L=20
 W=1
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1060 660 0 0 {name=l72 lab=vcm}
 C {devices/lab_pin.sym} 1100 690 0 1 {name=l73 lab=os}
 C {devices/lab_pin.sym} 1100 660 0 1 {name=l74 lab=vss}
 T {cascode, equalises the mirror drains} 1140 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 660 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 660 0 0 {name=C1 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 630 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1440 690 0 1 {name=l76 lab=out}
-T {3.2 pF, dominant pole of the loop, 50 deg at ff} 1500 700 0 0 0.2 0.2 {}
+T {4.6 pF, dominant pole of the loop, 58 deg at ff} 1500 700 0 0 0.2 0.2 {}
