@@ -115,3 +115,44 @@ def test_function_missing_column_fails(tmp_path):
     write(tmp_path / "function.txt", time, output)
     status, _ = run_post("function.py", tmp_path)
     assert status != 0
+
+
+def transfer_records(folder, zero, positive, negative, stop=300e-6):
+    time = np.linspace(0, stop, 3001)
+    ripple = 0.3e-3 * np.sin(2 * np.pi * time / PERIOD)
+    tail = np.exp(-time / 100e-6)
+    for name, level, gain in (("zero", 0.0, 0.0), ("pos", 1e-3, positive), ("neg", -1e-3, negative)):
+        output = zero + gain * level + 2e-3 * level / 1e-3 * tail + ripple
+        write(folder / f"transfer_{name}.txt", time, output)
+
+
+@pytest.mark.parametrize("positive, negative", [(101.0, 99.0), (99.0, 101.0), (100.0, 100.0)])
+def test_transfer_known_answer(tmp_path, positive, negative):
+    transfer_records(tmp_path, 0.4e-3, positive, negative)
+    status, figures = run_post("transfer.py", tmp_path)
+    assert status == 0
+    # The settling tail follows the level, so it adds the same to both gains
+    tail = 2 * np.exp(-280e-6 / 100e-6)
+    assert figures["gain_pos"] == pytest.approx(positive + tail, rel=2e-3)
+    assert figures["gain_neg"] == pytest.approx(negative + tail, rel=2e-3)
+    expected = 200 * abs(positive - negative) / (positive + negative + 2 * tail)
+    assert figures["gain_asymmetry_pct"] == pytest.approx(expected, abs=0.01)
+
+
+def test_transfer_missing_record_fails(tmp_path):
+    transfer_records(tmp_path, 0.0, 100.0, 100.0)
+    (tmp_path / "transfer_neg.txt").unlink()
+    status, _ = run_post("transfer.py", tmp_path)
+    assert status != 0
+
+
+def test_transfer_short_record_fails(tmp_path):
+    transfer_records(tmp_path, 0.0, 100.0, 100.0, stop=200e-6)
+    status, _ = run_post("transfer.py", tmp_path)
+    assert status != 0
+
+
+def test_transfer_inverted_gain_fails(tmp_path):
+    transfer_records(tmp_path, 0.0, -100.0, -100.0)
+    status, _ = run_post("transfer.py", tmp_path)
+    assert status != 0

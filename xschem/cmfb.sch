@@ -318,50 +318,50 @@ C {devices/lab_pin.sym} 1800 890 0 0 {name=l80 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 1780 860 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {100 kOhm unit, vocm at a quarter of vdd} 1830 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1080 0 0 {name=RD15
-L=88.83
+L=98.56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 1050 0 0 {name=l82 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 200 1110 0 0 {name=l83 sig_type=std_logic lab=d16}
 C {devices/lab_pin.sym} 180 1080 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {100 kOhm unit, vocm at a quarter of vdd} 230 1120 0 0 0.2 0.2 {}
+T {111 kOhm unit, vocm at 0.27 vdd for the output sinks at 85 C} 230 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 1080 0 0 {name=RD16
-L=88.83
+L=98.56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 1050 0 0 {name=l85 sig_type=std_logic lab=d16}
 C {devices/lab_pin.sym} 520 1110 0 0 {name=l86 sig_type=std_logic lab=d17}
 C {devices/lab_pin.sym} 500 1080 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {100 kOhm unit, vocm at a quarter of vdd} 550 1120 0 0 0.2 0.2 {}
+T {111 kOhm unit, vocm at 0.27 vdd for the output sinks at 85 C} 550 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 1080 0 0 {name=RD17
-L=88.83
+L=98.56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 1050 0 0 {name=l88 sig_type=std_logic lab=d17}
 C {devices/lab_pin.sym} 840 1110 0 0 {name=l89 sig_type=std_logic lab=d18}
 C {devices/lab_pin.sym} 820 1080 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {100 kOhm unit, vocm at a quarter of vdd} 870 1120 0 0 0.2 0.2 {}
+T {111 kOhm unit, vocm at 0.27 vdd for the output sinks at 85 C} 870 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 1080 0 0 {name=RD18
-L=88.83
+L=98.56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 1050 0 0 {name=l91 sig_type=std_logic lab=d18}
 C {devices/lab_pin.sym} 1160 1110 0 0 {name=l92 sig_type=std_logic lab=d19}
 C {devices/lab_pin.sym} 1140 1080 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {100 kOhm unit, vocm at a quarter of vdd} 1190 1120 0 0 0.2 0.2 {}
+T {111 kOhm unit, vocm at 0.27 vdd for the output sinks at 85 C} 1190 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 1080 0 0 {name=RD19
-L=88.83
+L=98.56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=l94 sig_type=std_logic lab=d19}
 C {devices/lab_pin.sym} 1480 1110 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {100 kOhm unit, vocm at a quarter of vdd} 1510 1120 0 0 0.2 0.2 {}
+T {111 kOhm unit, vocm at 0.27 vdd for the output sinks at 85 C} 1510 1120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 1080 0 0 {name=Cw_sense m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 1050 0 0 {name=l97 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1800 1110 0 0 {name=l98 sig_type=std_logic lab=vss}
