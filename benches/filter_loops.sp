@@ -30,7 +30,12 @@ xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
 .ends gm4_open
 
 * Filter as spice/filter.sp wires it, the translator output brought out as y
-xshift p vref outn outp y ib_gm1 vdd 0 dda
+xrfp np outp 0 sky130_fd_pr__res_high_po_0p35 L=900
+xrfn nn outn 0 sky130_fd_pr__res_high_po_0p35 L=900
+xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6
+xcfp np 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+xcfn nn 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+xshift p vref nn np y ib_gm1 vdd 0 dda
 xgm1 p out vdd vdd a vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
 xgm2 a out a out out vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open
 xc1a a 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -2,10 +2,21 @@
 
 .subckt filter inp inn vref hold out ib_gm1 ib_gm2 vcref vdd vss
 
-* translate the amplifier output to the reference, p = vref + inp - inn
+* average the chop square ahead of the translator
+* The amplifier output carries a square of up to +-0.4 V differential, which
+* the translator could not follow linearly. A 12 kHz differential pole cuts
+* it to a triangle of about +-40 mV. No DC current flows, so resistor
+* mismatch adds no offset.
+xrfp np inp vss sky130_fd_pr__res_high_po_0p35 L=900 $ 1 MOhm
+xrfn nn inn vss sky130_fd_pr__res_high_po_0p35 L=900 $ 1 MOhm
+xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 $ 6.4 pF differential
+xcfp np vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, common-mode part of the square
+xcfn nn vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, common-mode part of the square
+
+* translate the amplifier output to the reference, p = vref + np - nn
 * Both transconductors then see their inputs near vref, so their triode pairs
 * share one common mode and the gain no longer follows the amplifier's.
-xshift p vref inn inp p ib_gm1 vdd vss dda
+xshift p vref nn np p ib_gm1 vdd vss dda
 
 * integrator and follower
 * The second pair of the integrator is gated off, which halves the current

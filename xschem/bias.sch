@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l26 lab=vss}
 T {copies the core current} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 420 0 0 {name=RC
-L=113.95
+L=115.1
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
