@@ -30,11 +30,11 @@ xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
 .ends gm4_open
 
 * Filter as spice/filter.sp wires it, the translator output brought out as y
-xrfp np outp 0 sky130_fd_pr__res_high_po_0p35 L=900
-xrfn nn outn 0 sky130_fd_pr__res_high_po_0p35 L=900
-xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6
-xcfp np 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-xcfn nn 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+xrfp np outp 0 sky130_fd_pr__res_high_po_0p35 L=17940
+xrfn nn outn 0 sky130_fd_pr__res_high_po_0p35 L=17940
+xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=12.65 L=12.65
+xcfp np 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+xcfn nn 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 xshift p vref nn np y ib_gm1 vdd 0 dda
 xgm1 p out vdd vdd a vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
 xgm2 a out a out out vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open

@@ -5,13 +5,15 @@
 * average the chop square ahead of the translator
 * The amplifier output carries a square of up to +-0.4 V differential, which
 * the translator could not follow linearly. A 12 kHz differential pole cuts
-* it to a triangle of about +-40 mV. No DC current flows, so resistor
-* mismatch adds no offset.
-xrfp np inp vss sky130_fd_pr__res_high_po_0p35 L=900 $ 1 MOhm
-xrfn nn inn vss sky130_fd_pr__res_high_po_0p35 L=900 $ 1 MOhm
-xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 $ 6.4 pF differential
-xcfp np vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, common-mode part of the square
-xcfn nn vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1 pF, common-mode part of the square
+* it to a triangle of about +-40 mV. The amplifier's output impedance is
+* 0.9 MOhm differential, so the resistors are twenty times that, or the
+* recharge after an input step would hold its output 4% low for tens of us.
+* No DC current flows, so resistor mismatch adds no offset.
+xrfp np inp vss sky130_fd_pr__res_high_po_0p35 L=17940 $ 20 MOhm
+xrfn nn inn vss sky130_fd_pr__res_high_po_0p35 L=17940 $ 20 MOhm
+xcfd np nn sky130_fd_pr__cap_mim_m3_1 W=12.65 L=12.65 $ 0.32 pF differential
+xcfp np vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF, common-mode part of the square
+xcfn nn vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF, common-mode part of the square
 
 * translate the amplifier output to the reference, p = vref + np - nn
 * Both transconductors then see their inputs near vref, so their triode pairs
