@@ -1,20 +1,28 @@
-clock: chop phase duty and skew from an uneven 200 kHz pin clock
+clock: chop phase edges, duty and skew from a supply ramp with power-down pulses
 .include spice/clkgen.sp
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies, ramped in 5 us with pd high
+vdd vdd 0 pwl(0 0 5u {vdd})
 vss vss 0 0
-vpd pd 0 0
 
 * pin clocks at 45% and 55% duty through the pad resistance
-vclklo clklo_src 0 pulse(0 {vdd} 0 2n 2n 2.248u 5u)
+vclklo clklo_src 0 pulse(0 {vdd} 6u 2n 2n 2.248u 5u)
 rclklo clklo_src clklo 50
-vclkhi clkhi_src 0 pulse(0 {vdd} 0 2n 2n 2.748u 5u)
+vclkhi clkhi_src 0 pulse(0 {vdd} 6u 2n 2n 2.748u 5u)
 rclkhi clkhi_src clkhi 50
 
+* power-down released at 7.5 us, then high from 27 us
+* The second release falls 1 ns after a rising clk edge for one generator and
+* 1 ns before it for the other, so that the gate sees pd and clk change
+* together.
+vpdlo pdlo_src 0 pwl(0 0 5u {vdd} 7.5u {vdd} 7.502u 0 27u 0 27.002u {vdd} 31.001u {vdd} 31.003u 0)
+rpdlo pdlo_src pdlo 1k
+vpdhi pdhi_src 0 pwl(0 0 5u {vdd} 7.5u {vdd} 7.502u 0 27u 0 27.002u {vdd} 30.999u {vdd} 31.001u 0)
+rpdhi pdhi_src pdhi 1k
+
 * clock generators, each loaded by the amplifier's four choppers
-xlo clklo pd philo phiblo vdd vss clkgen
-xhi clkhi pd phihi phibhi vdd vss clkgen
+xlo clklo pdlo philo phiblo vdd vss clkgen
+xhi clkhi pdhi phihi phibhi vdd vss clkgen
 
 * signal sides at the levels each chopper sees in the amplifier
 vin_lo in_lo 0 0.3
@@ -34,23 +42,61 @@ xsink_hi in_hi in_hi n7 n8 phihi phibhi vdd vss chopper
 
 .control
 set num_threads=1
-save v(vdd) v(philo) v(phiblo) v(phihi) v(phibhi)
-tran 1n 55u 28u
-let half = v(vdd)[0]/2
+save v(vdd) v(clklo) v(clkhi) v(philo) v(phiblo) v(phihi) v(phibhi)
 
-* edges after 31 us, where phi may start high or low
-meas tran lo_rise1 when v(philo)=half rise=1 td=31u
-meas tran lo_rise2 when v(philo)=half rise=2 td=31u
-meas tran lo_fall1 when v(philo)=half fall=1 td=31u
-meas tran lo_fall2 when v(philo)=half fall=2 td=31u
-meas tran lob_fall1 when v(phiblo)=half fall=1 td=31u
-meas tran lob_rise1 when v(phiblo)=half rise=1 td=31u
-meas tran hi_rise1 when v(phihi)=half rise=1 td=31u
-meas tran hi_rise2 when v(phihi)=half rise=2 td=31u
-meas tran hi_fall1 when v(phihi)=half fall=1 td=31u
-meas tran hi_fall2 when v(phihi)=half fall=2 td=31u
-meas tran hib_fall1 when v(phibhi)=half fall=1 td=31u
-meas tran hib_rise1 when v(phibhi)=half rise=1 td=31u
+* Run twice, once with steps as coarse as the channel benches take and once
+* with 1 ns steps, because a clock that counts right at one step size can
+* still lose edges at the other.
+foreach tmax 100n 1n
+  tran $tmax 57u uic
+
+  * mark each sample after the ramp, and each sample in which a generator runs
+  * A generator starts on the first rising clk edge after the falling edge
+  * that ends the first clk-high time after pd falls.
+  let n = length(time)
+  let late = time[1,n-1]
+  let after_ramp = late gt 6u
+  let run_lo = (late gt 8.26u)*(late lt 27u) + (late gt 33.26u)
+  let run_hi = (late gt 8.76u)*(late lt 27u) + (late gt 33.76u)
+
+  * count pin clock rises while each generator runs
+  let up = v(clklo) gt v(vdd)/2
+  let expected_lo = mean(((up[1,n-1] - up[0,n-2]) gt 0)*run_lo)*(n-1)
+  let up = v(clkhi) gt v(vdd)/2
+  let expected_hi = mean(((up[1,n-1] - up[0,n-2]) gt 0)*run_hi)*(n-1)
+
+  * count phase edges of both generators after the ramp
+  let up = v(philo) gt v(vdd)/2
+  let edges_philo = mean(abs(up[1,n-1] - up[0,n-2])*after_ramp)*(n-1)
+  let up = v(phiblo) gt v(vdd)/2
+  let edges_phiblo = mean(abs(up[1,n-1] - up[0,n-2])*after_ramp)*(n-1)
+  let up = v(phihi) gt v(vdd)/2
+  let edges_phihi = mean(abs(up[1,n-1] - up[0,n-2])*after_ramp)*(n-1)
+  let up = v(phibhi) gt v(vdd)/2
+  let edges_phibhi = mean(abs(up[1,n-1] - up[0,n-2])*after_ramp)*(n-1)
+  let edge_error = abs(edges_philo - expected_lo) + abs(edges_phiblo - expected_lo) + abs(edges_phihi - expected_hi) + abs(edges_phibhi - expected_hi)
+  print expected_lo edges_philo edges_phiblo expected_hi edges_phihi edges_phibhi edge_error
+end
+
+* add the edge errors of both runs
+let phi_edge_error = floor(tran1.edge_error + tran2.edge_error + 0.5)
+echo "phi_edge_error = $&phi_edge_error"
+meas tran vdd_end find v(vdd) at=40u
+let half = vdd_end/2
+
+* edges after 40 us, where phi may start high or low
+meas tran lo_rise1 when v(philo)=half rise=1 td=40u
+meas tran lo_rise2 when v(philo)=half rise=2 td=40u
+meas tran lo_fall1 when v(philo)=half fall=1 td=40u
+meas tran lo_fall2 when v(philo)=half fall=2 td=40u
+meas tran lob_fall1 when v(phiblo)=half fall=1 td=40u
+meas tran lob_rise1 when v(phiblo)=half rise=1 td=40u
+meas tran hi_rise1 when v(phihi)=half rise=1 td=40u
+meas tran hi_rise2 when v(phihi)=half rise=2 td=40u
+meas tran hi_fall1 when v(phihi)=half fall=1 td=40u
+meas tran hi_fall2 when v(phihi)=half fall=2 td=40u
+meas tran hib_fall1 when v(phibhi)=half fall=1 td=40u
+meas tran hib_rise1 when v(phibhi)=half rise=1 td=40u
 
 * phi high and low times within one period
 let lo_first = lo_fall1 gt lo_rise1

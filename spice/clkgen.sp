@@ -3,30 +3,68 @@
 .subckt clkgen clk pd phi phib vdd vss
 
 * Gate the pin clock
+* pd is sampled onto a MIM node while clk is high, and copied onto a second
+* one while clk is low. The gate enable then changes only while clk is low,
+* so clk_gated starts and stops with whole pulses wherever pd changes. A
+* release within about a nanosecond of a falling clk edge can leave the first
+* node part way, and its resistive keeper settles it to either level within
+* a few tens of nanoseconds, long before the next rising edge.
 xreset pd vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
-xgate pd clk vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2b_1
+xsample pd clk vss vss vdd vdd run_sampled sky130_fd_sc_hd__einvp_1
+* 10 um x 10 um, about 0.2 pF: 20 ns with the keeper resistor
+xhold_sampled run_sampled vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xsense_sampled run_sampled vss vss vdd vdd run_sampled_n sky130_fd_sc_hd__inv_1
+xkeep_sampled run_sampled_n vss vss vdd vdd run_kept sky130_fd_sc_hd__inv_1
+* about 100 kOhm: weak enough for the tristate to overwrite
+xkeeper run_kept run_sampled vss sky130_fd_pr__res_high_po_0p35 L=98 mult=1 m=1
+xcopy run_sampled_n clk vss vss vdd vdd run sky130_fd_sc_hd__einvn_1
+* 10 um x 10 um: holds run through the high half of clk
+xhold_run run vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xgate clk run vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2_1
 
 * Divide by two
-xdivider clk_gated toggle reset_b vss vss vdd vdd count toggle sky130_fd_sc_hd__dfrbp_1
+* Each divider state is charge on a MIM node, written by a tristate inverter
+* in one half of the clock and left floating in the other. The latch and
+* flip-flop cells keep their state on femtofarad nodes, and ngspice let those
+* settle in the wrong state within one time step across a clock edge, at
+* reltol 1e-3 and at 1e-4. A floating node has no second stable state to
+* fall into, and the tristate that writes it is off before its input moves.
+* In power-down both tristates are on and state_a is driven low, so phi falls
+* and phib rises within a few nanoseconds even while clk_gated is high.
+* state_a takes the inverse of state_b while clk_gated is low
+xforce_a state_b pd vss vss vdd vdd write_a_in sky130_fd_sc_hd__or2_1
+xenable_a clk_gated reset_b vss vss vdd vdd write_a_n sky130_fd_sc_hd__and2_1
+xwrite_a write_a_in write_a_n vss vss vdd vdd state_a sky130_fd_sc_hd__einvn_1
+* 10 um x 10 um, about 0.2 pF: a hundred times the gate load it drives
+xhold_a state_a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xinvert_a state_a vss vss vdd vdd state_a_n sky130_fd_sc_hd__inv_1
+* state_b copies state_a while clk_gated or pd is high
+xenable_b clk_gated pd vss vss vdd vdd write_b sky130_fd_sc_hd__or2_1
+xwrite_b state_a_n write_b vss vss vdd vdd state_b sky130_fd_sc_hd__einvp_1
+* 10 um x 10 um: matched to state_a
+xhold_b state_b vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xinvert_b state_b vss vss vdd vdd state_b_n sky130_fd_sc_hd__inv_1
 
-* Retime both phases on one edge
-* Both retiming flops are the same cell, so phi and phib switch through
-* matched paths. Only the static pin that presets them differs, which
-* holds phi low and phib high in power-down.
-xretime_phi clk_gated toggle vdd reset_b vss vss vdd vdd phi_retimed_n phi_retimed sky130_fd_sc_hd__dfbbp_1
-xretime_phib clk_gated count reset_b vdd vss vss vdd vdd phib_retimed_n phib_retimed sky130_fd_sc_hd__dfbbp_1
+* Select the phases
+* Each phase follows state_a while clk_gated is high and state_b while it is
+* low. The two are equal at every falling edge, so the phases change only on
+* rising edges, and both states stay still while the select switches.
+xselect_phi state_b state_a clk_gated vss vss vdd vdd phi_select sky130_fd_sc_hd__mux2_1
+xselect_phib state_b_n state_a_n clk_gated vss vss vdd vdd phib_select sky130_fd_sc_hd__mux2_1
 
 * Drive the chopper gates
-* The flop's Q rises about 70 ps slower than it falls. An inverting inv_1
-* stage ahead of the driver rises slower by about as much, so each phase
-* leaves with balanced edges and the duty error stays near 10 ps at every
-* corner.
-* inv_1: weak pull-up cancels the flop's slow rise
-xinvert_phi phi_retimed_n vss vss vdd vdd phi_drive sky130_fd_sc_hd__inv_1
+* The mux output falls about 120 ps later than it rises at tt (250 ps at ss),
+* because its inner node rises through stacked pull-ups. The stacked pull-up
+* of a nor2_1 with tied inputs delays the other edge by as much, so the duty
+* error and skew stay within 20 ps at tt, ss and ff.
+xinvert_phi phi_select vss vss vdd vdd phi_invert sky130_fd_sc_hd__inv_1
+* nor2_1, inputs tied: stacked pull-up matches the mux
+xbalance_phi phi_invert phi_invert vss vss vdd vdd phi_drive sky130_fd_sc_hd__nor2_1
 * clkbuf_16: 0.2 pF of chopper gates per phase
 xdrive_phi phi_drive vss vss vdd vdd phi sky130_fd_sc_hd__clkbuf_16
-* inv_1: matched to the phi path
-xinvert_phib phib_retimed_n vss vss vdd vdd phib_drive sky130_fd_sc_hd__inv_1
+xinvert_phib phib_select vss vss vdd vdd phib_invert sky130_fd_sc_hd__inv_1
+* nor2_1, inputs tied: matched to the phi path
+xbalance_phib phib_invert phib_invert vss vss vdd vdd phib_drive sky130_fd_sc_hd__nor2_1
 * clkbuf_16: matched to the phi driver
 xdrive_phib phib_drive vss vss vdd vdd phib sky130_fd_sc_hd__clkbuf_16
 
