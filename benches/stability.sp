@@ -1,17 +1,23 @@
 CFIA loop stability, choppers held
 
-* The amplifier is wired here from its leaf cells exactly as in spice/cfia.sp, with a
-* Tian probe (series voltage source, shunt current source) at one point of each loop.
+* The channel is wired here from its leaf cells in the order of spice/channel.sp,
+* with a Tian probe (series voltage source, shunt current source) at one point of
+* each loop. Keep that order: a mismatch sample then draws the same devices as the
+* same seed in cfia_tran, so an outlier there can be rerun here.
 
-* Supplies, clocks and bias
+.include spice/clkgen.sp
+
+* Supplies and power-down
 vsup vdd 0 {vdd}
-vphi phi 0 {vdd}
-vphib phib 0 0
 vpd pd 0 0
-iin vdd ib_in 1u
-ifb vdd ib_fb 1u
-ifc vdd ib_fc 1u
-icm vdd ib_cm 1u
+
+* Bias
+xbias pd ib_in ib_fb ib_fc ib_cm ib_gm1 ib_gm2 vcref vdd 0 bias
+
+* Chop clock held in power-down, which parks phi low and phib high
+vclk clk 0 0
+vclockpd clockpd 0 {vdd}
+xclock clk clockpd phi phib vdd 0 clkgen
 
 * Thermopile
 vcm tn 0 0.3
@@ -20,24 +26,26 @@ rsn tn inn 40k
 
 * Amplifier with probes
 xmodin inp inn bip bin phi phib vdd 0 chopper
-xbufin bip bin r1a r1b kia r1b xp xn ib_in vdd 0 buffer_in
+xbufin bip bin r1a r1b kia kib xp xn ib_in vdd 0 buffer_in
 xmodfb outp outn fbp fbn phi phib vdd 0 chopper
-xbuffb hbp hbn r2a r2b kfa r2b xn xp ib_fb vdd 0 buffer_fb
+xbuffb hbp hbn r2a r2b kfa kfb xn xp ib_fb vdd 0 buffer_fb
 xres r1a r1b r2a r2c r2b 0 rarray
 xdemod xp xn sn sp phi phib vdd 0 chopper
 xsink mp mn np nn phi phib vdd 0 chopper
 xout xp xn sp sn mp mn np nn outp outn vcmfb ib_fc vdd 0 fcascode
 xcm sensecm vcmfb pd ib_cm vdd 0 cmfb
 
-* Filter input estimate
-cloadp outp 0 0.2p
-cloadn outn 0 0.2p
-
-* Probes: input buffer, feedback buffer, current feedback (differential), common mode
-vbi kia r1a dc 0 ac 0
-ibi 0 kia dc 0 ac 0
-vbf kfa r2a dc 0 ac 0
-ibf 0 kfa dc 0 ac 0
+* Probes: both halves of each buffer, current feedback (differential), common mode
+* Each buffer is probed on both halves at once, in antiphase and in phase. The two
+* modes differ, because R1 loads the input buffer's followers only in antiphase.
+vbia kia r1a dc 0 ac 0
+ibia 0 kia dc 0 ac 0
+vbib kib r1b dc 0 ac 0
+ibib 0 kib dc 0 ac 0
+vbfa kfa r2a dc 0 ac 0
+ibfa 0 kfa dc 0 ac 0
+vbfb kfb r2b dc 0 ac 0
+ibfb 0 kfb dc 0 ac 0
 * An inductor and a capacitor open the outer loops for AC while a buffer loop is measured
 lop hbp gbp 1p
 lon hbn gbn 1p
@@ -59,24 +67,13 @@ xha vcref da ha ibias vbc vcm vdd vss vdsbuf
 xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
 .ends gm4_open
 
-* Filter bias, unused outputs on diodes
-xfbias pd fib_in fib_fb fib_fc fib_cm ib_gm1 ib_gm2 vcref vdd 0 bias
-xfdin fib_in fib_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfdfb fib_fb fib_fb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfdfc fib_fc fib_fc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfdcm fib_cm fib_cm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Filter drive through the CFIA output impedance, vref, hold low
-vfsp fsp 0 0.4
-vfsn fsn 0 0.4
-rfsp fsp finp 1meg
-rfsn fsn finn 1meg
+* Filter reference, hold low
 vfvref fvr 0 0.35
-rfvref fvr fvref 1k
+rfvref fvr fvref 100
 vfhold fhold 0 0
 
-* Filter as spice/filter.sp wires it
-xgm1 finp finn fvref fout fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
+* Filter as spice/filter.sp wires it, loading the amplifier outputs
+xgm1 outp outn fvref fout fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
 xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open
 xc1a fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xc1b fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -113,27 +110,65 @@ ip2b 0 gb2 dc 0 ac 0
 .control
 set num_threads=1
 
-* Sweep each probe with voltage then current injection
-alter @vbi[acmag]=1
+* Sweep each buffer in antiphase then in phase, with voltage then current injection
+alter @vbia[acmag]=1
+alter @vbib[acmag]=1
+alter @vbib[acphase]=180
 ac dec 20 10 1g
-alter @vbi[acmag]=0
-alter @ibi[acmag]=1
+alter @vbia[acmag]=0
+alter @vbib[acmag]=0
+alter @ibia[acmag]=1
+alter @ibib[acmag]=1
+alter @ibib[acphase]=180
 ac dec 20 10 1g
-alter @ibi[acmag]=0
+alter @ibia[acmag]=0
+alter @ibib[acmag]=0
+alter @vbia[acmag]=1
+alter @vbib[acmag]=1
+alter @vbib[acphase]=0
+ac dec 20 10 1g
+alter @vbia[acmag]=0
+alter @vbib[acmag]=0
+alter @ibia[acmag]=1
+alter @ibib[acmag]=1
+alter @ibib[acphase]=0
+ac dec 20 10 1g
+alter @ibia[acmag]=0
+alter @ibib[acmag]=0
 alter lop=1e9
 alter lon=1e9
 alter cop=1
 alter con=1
-alter @vbf[acmag]=1
+alter @vbfa[acmag]=1
+alter @vbfb[acmag]=1
+alter @vbfb[acphase]=180
 ac dec 20 10 1g
-alter @vbf[acmag]=0
-alter @ibf[acmag]=1
+alter @vbfa[acmag]=0
+alter @vbfb[acmag]=0
+alter @ibfa[acmag]=1
+alter @ibfb[acmag]=1
+alter @ibfb[acphase]=180
 ac dec 20 10 1g
-alter @ibf[acmag]=0
+alter @ibfa[acmag]=0
+alter @ibfb[acmag]=0
+alter @vbfa[acmag]=1
+alter @vbfb[acmag]=1
+alter @vbfb[acphase]=0
+ac dec 20 10 1g
+alter @vbfa[acmag]=0
+alter @vbfb[acmag]=0
+alter @ibfa[acmag]=1
+alter @ibfb[acmag]=1
+alter @ibfb[acphase]=0
+ac dec 20 10 1g
+alter @ibfa[acmag]=0
+alter @ibfb[acmag]=0
 alter lop=1p
 alter lon=1p
 alter cop=1e-18
 alter con=1e-18
+
+* Sweep the outer loops
 alter @vlp[acmag]=1
 alter @vln[acmag]=1
 alter @vln[acphase]=180
@@ -153,35 +188,42 @@ alter @icmp[acmag]=1
 ac dec 20 10 1g
 
 * Combine both injections (Tian, Middlebrook form)
-let tv = -ac1.v(r1a)/ac1.v(kia)
-let ti = ac2.i(vbi)/(1 - ac2.i(vbi))
-let t_bufin = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(r2a)/ac3.v(kfa)
-let ti = ac4.i(vbf)/(1 - ac4.i(vbf))
-let t_buffb = (tv*ti - 1)/(tv + ti + 2)
-let tv = -(ac5.v(fbp) - ac5.v(fbn))/(ac5.v(gbp) - ac5.v(gbn))
-let idiff = (ac6.i(vlp) - ac6.i(vln))/2
-let ti = idiff/(1 - idiff)
+let tv = -(ac1.v(r1a) - ac1.v(r1b))/(ac1.v(kia) - ac1.v(kib))
+let imode = (ac2.i(vbia) - ac2.i(vbib))/2
+let ti = imode/(1 - imode)
+let t_buffer_in_dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac3.v(r1a) + ac3.v(r1b))/(ac3.v(kia) + ac3.v(kib))
+let imode = (ac4.i(vbia) + ac4.i(vbib))/2
+let ti = imode/(1 - imode)
+let t_buffer_in_cm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac5.v(r2a) - ac5.v(r2b))/(ac5.v(kfa) - ac5.v(kfb))
+let imode = (ac6.i(vbfa) - ac6.i(vbfb))/2
+let ti = imode/(1 - imode)
+let t_buffer_fb_dm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac7.v(r2a) + ac7.v(r2b))/(ac7.v(kfa) + ac7.v(kfb))
+let imode = (ac8.i(vbfa) + ac8.i(vbfb))/2
+let ti = imode/(1 - imode)
+let t_buffer_fb_cm = (tv*ti - 1)/(tv + ti + 2)
+let tv = -(ac9.v(fbp) - ac9.v(fbn))/(ac9.v(gbp) - ac9.v(gbn))
+let imode = (ac10.i(vlp) - ac10.i(vln))/2
+let ti = imode/(1 - imode)
 let t_cfia = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac7.v(r2c)/ac7.v(sensecm)
-let ti = ac8.i(vcmp)/(1 - ac8.i(vcmp))
+let tv = -ac11.v(r2c)/ac11.v(sensecm)
+let ti = ac12.i(vcmp)/(1 - ac12.i(vcmp))
 let t_cmfb = (tv*ti - 1)/(tv + ti + 2)
 
 * Gain and phase of each loop
-setplot ac8
-let db_buffer_in = db(t_bufin)
-let ph_buffer_in = 180 + 180/pi*cph(t_bufin)
-let db_buffer_fb = db(t_buffb)
-let ph_buffer_fb = 180 + 180/pi*cph(t_buffb)
-let db_cfia = db(t_cfia)
-let ph_cfia = 180 + 180/pi*cph(t_cfia)
-let db_cmfb = db(t_cmfb)
-let ph_cmfb = 180 + 180/pi*cph(t_cmfb)
-meas ac loopgain_buffer_in_db find db_buffer_in at=10
-meas ac loopgain_buffer_fb_db find db_buffer_fb at=10
+setplot ac12
+foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb
+  let db_{$loop} = db(t_{$loop})
+  let ph_{$loop} = 180 + 180/pi*cph(t_{$loop})
+end
+meas ac loopgain_buffer_in_dm_db find db_buffer_in_dm at=10
+meas ac loopgain_buffer_in_cm_db find db_buffer_in_cm at=10
+meas ac loopgain_buffer_fb_dm_db find db_buffer_fb_dm at=10
+meas ac loopgain_buffer_fb_cm_db find db_buffer_fb_cm at=10
 meas ac loopgain_cfia_db find db_cfia at=10
 meas ac loopgain_cmfb_db find db_cmfb at=10
-
 
 * Sweep each holding loop with voltage then current injection
 alter @icmp[acmag]=0
@@ -210,21 +252,21 @@ alter @ip2b[acmag]=1
 ac dec 20 10 1g
 
 * Combine the holding-loop injections
-let tv = -ac9.v(ha1)/ac9.v(ga1)
-let ti = ac10.i(vp1a)/(1 - ac10.i(vp1a))
+let tv = -ac13.v(ha1)/ac13.v(ga1)
+let ti = ac14.i(vp1a)/(1 - ac14.i(vp1a))
 let t_hold1a = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac11.v(hb1)/ac11.v(gb1)
-let ti = ac12.i(vp1b)/(1 - ac12.i(vp1b))
+let tv = -ac15.v(hb1)/ac15.v(gb1)
+let ti = ac16.i(vp1b)/(1 - ac16.i(vp1b))
 let t_hold1b = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac13.v(ha2)/ac13.v(ga2)
-let ti = ac14.i(vp2a)/(1 - ac14.i(vp2a))
+let tv = -ac17.v(ha2)/ac17.v(ga2)
+let ti = ac18.i(vp2a)/(1 - ac18.i(vp2a))
 let t_hold2a = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac15.v(hb2)/ac15.v(gb2)
-let ti = ac16.i(vp2b)/(1 - ac16.i(vp2b))
+let tv = -ac19.v(hb2)/ac19.v(gb2)
+let ti = ac20.i(vp2b)/(1 - ac20.i(vp2b))
 let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
 
 * Gain and phase of each holding loop
-setplot ac16
+setplot ac20
 let db_hold1a = db(t_hold1a)
 let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
 let db_hold1b = db(t_hold1b)
@@ -238,26 +280,27 @@ meas ac loopgain_hold1b_db find db_hold1b at=10
 meas ac loopgain_hold2a_db find db_hold2a at=10
 meas ac loopgain_hold2b_db find db_hold2b at=10
 
-* Take the worst margin over every unity crossing of each loop
+* Take the worst margins over every crossing of each loop
 * A loop may cross 0 dB more than once, and the last crossing can be the one
-* that oscillates. A loop that never crosses leaves its figures unset, so the
-* run fails instead of passing.
-let db_buffer_in = ac8.db_buffer_in
-let ph_buffer_in = ac8.ph_buffer_in
-let db_buffer_fb = ac8.db_buffer_fb
-let ph_buffer_fb = ac8.ph_buffer_fb
-let db_cfia = ac8.db_cfia
-let ph_cfia = ac8.ph_cfia
-let db_cmfb = ac8.db_cmfb
-let ph_cmfb = ac8.ph_cmfb
+* that oscillates. A loop that never crosses leaves its phase margin unset, so
+* the run fails instead of passing. The gain margin is the loop's attenuation
+* wherever its phase passes -180 degrees (ph at a multiple of 360), and where
+* it never does within the sweep, its attenuation at the sweep's end.
+foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb
+  let db_{$loop} = ac12.db_{$loop}
+  let ph_{$loop} = ac12.ph_{$loop}
+end
 let frequency_hz = real(frequency)
 let points = length(frequency_hz)
-foreach loop buffer_in buffer_fb cfia cmfb hold1a hold1b hold2a hold2b
+foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb hold1a hold1b hold2a hold2b
   let loop_db = db_$loop
   let loop_ph = ph_$loop
   let index = 1
   let worst_pm = 1000
   let worst_fu = 0
+  let worst_gm = -loop_db[points-1]
+  let worst_f180 = frequency_hz[points-1]
+  let phase_crossings = 0
   while index < points
     let below = loop_db[index-1]
     let above = loop_db[index]
@@ -271,35 +314,93 @@ foreach loop buffer_in buffer_fb cfia cmfb hold1a hold1b hold2a hold2b
         end
       end
     end
+    let turns_below = floor(loop_ph[index-1]/360)
+    let turns_above = floor(loop_ph[index]/360)
+    if turns_below ne turns_above
+      let level = 360*turns_below
+      if turns_above gt turns_below
+        let level = 360*turns_above
+      end
+      let share = (loop_ph[index-1] - level)/(loop_ph[index-1] - loop_ph[index])
+      let crossing_gm = -(below + share*(above - below))
+      if phase_crossings eq 0
+        let worst_gm = crossing_gm
+        let worst_f180 = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+      end
+      if crossing_gm lt worst_gm
+        let worst_gm = crossing_gm
+        let worst_f180 = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+      end
+      let phase_crossings = phase_crossings + 1
+    end
     let index = index + 1
   end
   if worst_fu gt 0
     let pm_{$loop}_deg = worst_pm
     let fu_{$loop}_hz = worst_fu
   end
+  let gm_{$loop}_db = worst_gm
+  let f180_{$loop}_hz = worst_f180
 end
-print fu_buffer_in_hz pm_buffer_in_deg fu_buffer_fb_hz pm_buffer_fb_deg
-print fu_cfia_hz pm_cfia_deg fu_cmfb_hz pm_cmfb_deg
+print fu_buffer_in_dm_hz pm_buffer_in_dm_deg f180_buffer_in_dm_hz gm_buffer_in_dm_db
+print fu_buffer_in_cm_hz pm_buffer_in_cm_deg f180_buffer_in_cm_hz gm_buffer_in_cm_db
+print fu_buffer_fb_dm_hz pm_buffer_fb_dm_deg f180_buffer_fb_dm_hz gm_buffer_fb_dm_db
+print fu_buffer_fb_cm_hz pm_buffer_fb_cm_deg f180_buffer_fb_cm_hz gm_buffer_fb_cm_db
+print fu_cfia_hz pm_cfia_deg f180_cfia_hz gm_cfia_db
+print fu_cmfb_hz pm_cmfb_deg f180_cmfb_hz gm_cmfb_db
 
-* Report the holding loop with the smallest margin
+* Report each buffer's smaller margins over its two modes
+foreach buffer buffer_in buffer_fb
+  let pm_{$buffer}_deg = pm_{$buffer}_dm_deg
+  let gm_{$buffer}_db = gm_{$buffer}_dm_db
+end
+if pm_buffer_in_cm_deg lt pm_buffer_in_deg
+  let pm_buffer_in_deg = pm_buffer_in_cm_deg
+end
+if gm_buffer_in_cm_db lt gm_buffer_in_db
+  let gm_buffer_in_db = gm_buffer_in_cm_db
+end
+if pm_buffer_fb_cm_deg lt pm_buffer_fb_deg
+  let pm_buffer_fb_deg = pm_buffer_fb_cm_deg
+end
+if gm_buffer_fb_cm_db lt gm_buffer_fb_db
+  let gm_buffer_fb_db = gm_buffer_fb_cm_db
+end
+print pm_buffer_in_deg gm_buffer_in_db pm_buffer_fb_deg gm_buffer_fb_db
+
+* Report the holding loops' smallest margins
 let pm_vdsbuf_deg = pm_hold1a_deg
 let fu_vdsbuf_hz = fu_hold1a_hz
 let loopgain_vdsbuf_db = loopgain_hold1a_db
-if pm_hold1b_deg < pm_vdsbuf_deg
+let gm_vdsbuf_db = gm_hold1a_db
+let f180_vdsbuf_hz = f180_hold1a_hz
+if pm_hold1b_deg lt pm_vdsbuf_deg
   let pm_vdsbuf_deg = pm_hold1b_deg
   let fu_vdsbuf_hz = fu_hold1b_hz
   let loopgain_vdsbuf_db = loopgain_hold1b_db
 end
-if pm_hold2a_deg < pm_vdsbuf_deg
+if gm_hold1b_db lt gm_vdsbuf_db
+  let gm_vdsbuf_db = gm_hold1b_db
+  let f180_vdsbuf_hz = f180_hold1b_hz
+end
+if pm_hold2a_deg lt pm_vdsbuf_deg
   let pm_vdsbuf_deg = pm_hold2a_deg
   let fu_vdsbuf_hz = fu_hold2a_hz
   let loopgain_vdsbuf_db = loopgain_hold2a_db
 end
-if pm_hold2b_deg < pm_vdsbuf_deg
+if gm_hold2a_db lt gm_vdsbuf_db
+  let gm_vdsbuf_db = gm_hold2a_db
+  let f180_vdsbuf_hz = f180_hold2a_hz
+end
+if pm_hold2b_deg lt pm_vdsbuf_deg
   let pm_vdsbuf_deg = pm_hold2b_deg
   let fu_vdsbuf_hz = fu_hold2b_hz
   let loopgain_vdsbuf_db = loopgain_hold2b_db
 end
-print fu_vdsbuf_hz pm_vdsbuf_deg loopgain_vdsbuf_db
+if gm_hold2b_db lt gm_vdsbuf_db
+  let gm_vdsbuf_db = gm_hold2b_db
+  let f180_vdsbuf_hz = f180_hold2b_hz
+end
+print fu_vdsbuf_hz pm_vdsbuf_deg loopgain_vdsbuf_db f180_vdsbuf_hz gm_vdsbuf_db
 .endc
 .end
