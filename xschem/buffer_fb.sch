@@ -93,14 +93,14 @@ C {devices/lab_pin.sym} 1180 230 0 0 {name=l15 sig_type=std_logic lab=rcasc}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {sink cascode replica at 1 uA} 1200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 200 0 0 {name=RCS
-L=134
+L=178.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 170 0 0 {name=l17 sig_type=std_logic lab=rcasc}
 C {devices/lab_pin.sym} 1480 230 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {150 kOhm at 1 uA gives the sinks 0.15 V} 1510 240 0 0 0.2 0.2 {}
+T {200 kOhm gives the sinks 0.2 V at 1 uA, 0.16 V at ss} 1510 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MB2
 L=2
 W=8
@@ -262,10 +262,10 @@ C {devices/lab_pin.sym} 520 610 0 0 {name=l52 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l53 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 550 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CCA model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CCA model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 610 0 0 {name=l55 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 840 670 0 0 {name=l56 sig_type=std_logic lab=zeroa}
-T {0.1 pF Miller capacitance, local loop near 6 MHz} 870 680 0 0 0.2 0.2 {}
+T {0.16 pF Miller capacitance, loop near 4 MHz to match the input buffer settling} 870 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 640 0 0 {name=MPA
 L=2
 W=20
@@ -477,10 +477,10 @@ C {devices/lab_pin.sym} 1480 1050 0 0 {name=l103 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 1480 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1050 0 0 {name=l106 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 1800 1110 0 0 {name=l107 sig_type=std_logic lab=zerob}
-T {0.1 pF Miller capacitance, local loop near 6 MHz} 1830 1120 0 0 0.2 0.2 {}
+T {0.16 pF Miller capacitance, loop near 4 MHz to match the input buffer settling} 1830 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
 L=2
 W=20

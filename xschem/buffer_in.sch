@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1140 420 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 1190 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MFA
 L=2
-W=8
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,10 +204,10 @@ C {devices/lab_pin.sym} 1500 450 0 0 {name=l39 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 1460 420 0 0 {name=l40 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1500 390 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 420 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {1 uA second-stage load} 1520 460 0 0 0.2 0.2 {}
+T {3 uA second-stage load, moves the output pole above the loop} 1520 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=MDA
 L=2
-W=4
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,21 +225,21 @@ C {devices/lab_pin.sym} 1820 450 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {second stage at the load density, no systematic offset} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 640 0 0 {name=RZA
-L=88.83
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 610 0 0 {name=l47 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l48 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {100 kOhm moves the Miller zero left} 230 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 640 0 0 {name=CCA model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 230 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 640 0 0 {name=CCA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 0 0 {name=l50 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l51 sig_type=std_logic lab=zeroa}
-T {0.58 pF Miller capacitance, local loop near 6 MHz} 550 680 0 0 0.2 0.2 {}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 550 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 640 0 0 {name=MPA
 L=1
-W=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,11 +255,11 @@ C {devices/lab_pin.sym} 860 610 0 0 {name=l52 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l53 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 860 670 0 0 {name=l54 sig_type=std_logic lab=ra}
 C {devices/lab_pin.sym} 860 640 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {2.5 uA weak inversion, small gate keeps the second pole high} 880 680 0 0 0.2 0.2 {}
+T {5 uA weak inversion, doubles the follower gain into R1/2} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 640 0 0 {name=MSA
 L=8
-W=5
-nf=5
+W=10
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 1180 610 0 0 {name=l56 sig_type=std_logic lab=ra}
 C {devices/lab_pin.sym} 1140 640 0 0 {name=l57 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1180 670 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {2.5 uA R1-end sink, 0.24 V overdrive for low noise} 1200 680 0 0 0.2 0.2 {}
+T {5 uA R1-end sink, 0.24 V overdrive for low noise} 1200 680 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1480 640 0 0 {name=Cw_drivea m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1480 610 0 0 {name=l60 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 1480 670 0 0 {name=l61 sig_type=std_logic lab=vss}
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 500 1080 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 550 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
 L=2
-W=8
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,10 +418,10 @@ C {devices/lab_pin.sym} 860 1110 0 0 {name=l92 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 820 1080 0 0 {name=l93 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1080 0 0 {name=l95 sig_type=std_logic lab=vdd}
-T {1 uA second-stage load} 880 1120 0 0 0.2 0.2 {}
+T {3 uA second-stage load, moves the output pole above the loop} 880 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1080 0 0 {name=MDB
 L=2
-W=4
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,21 +439,21 @@ C {devices/lab_pin.sym} 1180 1110 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 1080 0 0 {name=l99 sig_type=std_logic lab=vss}
 T {second stage at the load density, no systematic offset} 1200 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 1080 0 0 {name=RZB
-L=88.83
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 1050 0 0 {name=l100 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 1480 1110 0 0 {name=l101 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {100 kOhm moves the Miller zero left} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 1510 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1050 0 0 {name=l103 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 1800 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
-T {0.58 pF Miller capacitance, local loop near 6 MHz} 1830 1120 0 0 0.2 0.2 {}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 1830 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
 L=1
-W=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -469,11 +469,11 @@ C {devices/lab_pin.sym} 220 1270 0 0 {name=l105 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l106 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l107 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {2.5 uA weak inversion, small gate keeps the second pole high} 240 1340 0 0 0.2 0.2 {}
+T {5 uA weak inversion, doubles the follower gain into R1/2} 240 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=MSB
 L=8
-W=5
-nf=5
+W=10
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -488,7 +488,7 @@ C {devices/lab_pin.sym} 540 1270 0 0 {name=l109 sig_type=std_logic lab=rb}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l110 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 1330 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1300 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {2.5 uA R1-end sink, 0.24 V overdrive for low noise} 560 1340 0 0 0.2 0.2 {}
+T {5 uA R1-end sink, 0.24 V overdrive for low noise} 560 1340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 840 1300 0 0 {name=Cw_driveb m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 840 1270 0 0 {name=l113 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l114 sig_type=std_logic lab=vss}

@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {1 uA diode} 240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MB1
 L=4
-W=4
-nf=2
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {0.5 uA into the top diode} 560 240 0 0 0.2 0.2 {}
+T {2 uA into the top diode, large for top-source matching} 560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MB2
 L=4
 W=4
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {0.5 uA into the cascode diode} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MB3
 L=4
-W=2
-nf=1
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {top diode, 0.18 V overdrive} 1200 240 0 0 0.2 0.2 {}
+T {top diode, 0.18 V overdrive, 32 um2 so the top sources track the sinks} 1200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 200 0 0 {name=RCP
 L=538
 model=res_high_po_0p35
@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 820 420 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {300 kOhm at 0.5 uA gives the sinks 0.15 V} 870 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 420 0 0 {name=MTP
 L=4
-W=24
-nf=12
+W=34
+nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1180 450 0 0 {name=l35 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1140 420 0 0 {name=l36 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 390 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {6 uA top source, strong inversion for low noise} 1200 460 0 0 0.2 0.2 {}
+T {8.5 uA top source, strong inversion for low noise} 1200 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MCP
 L=2
 W=64
@@ -267,8 +267,8 @@ C {devices/lab_pin.sym} 540 640 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {0.5 uA common-mode controlled part} 560 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MTN
 L=4
-W=24
-nf=12
+W=34
+nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 860 670 0 0 {name=l55 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l56 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 860 610 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 640 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {6 uA top source, strong inversion for low noise} 880 680 0 0 0.2 0.2 {}
+T {8.5 uA top source, strong inversion for low noise} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 640 0 0 {name=MCN
 L=2
 W=64
