@@ -165,19 +165,3 @@ C {devices/lab_pin.sym} 500 420 0 0 {name=l30 sig_type=std_logic lab=phi}
 C {devices/lab_pin.sym} 540 390 0 0 {name=l31 sig_type=std_logic lab=an}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {conducts alone near vdd (x nodes), about 4 kOhm there} 560 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 420 0 0 {name=Cw_ap m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 390 0 0 {name=l33 sig_type=std_logic lab=ap}
-C {devices/lab_pin.sym} 840 450 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 420 0 0 {name=Cw_an m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 390 0 0 {name=l35 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1160 450 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 420 0 0 {name=Cw_bp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 390 0 0 {name=l37 sig_type=std_logic lab=bp}
-C {devices/lab_pin.sym} 1480 450 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 420 0 0 {name=Cw_bn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 390 0 0 {name=l39 sig_type=std_logic lab=bn}
-C {devices/lab_pin.sym} 1800 450 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire load estimate} 1830 460 0 0 0.2 0.2 {}

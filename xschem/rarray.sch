@@ -209,23 +209,3 @@ C {devices/lab_pin.sym} 1160 830 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 890 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 860 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {dummy unit} 1190 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 860 0 0 {name=Cw_r1a m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 830 0 0 {name=l67 sig_type=std_logic lab=r1a}
-C {devices/lab_pin.sym} 1480 890 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 860 0 0 {name=Cw_r1b m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l69 sig_type=std_logic lab=r1b}
-C {devices/lab_pin.sym} 1800 890 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {wire load estimate} 1830 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1080 0 0 {name=Cw_r2a m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1050 0 0 {name=l71 sig_type=std_logic lab=r2a}
-C {devices/lab_pin.sym} 200 1110 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1080 0 0 {name=Cw_r2b m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1050 0 0 {name=l73 sig_type=std_logic lab=r2b}
-C {devices/lab_pin.sym} 520 1110 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {wire load estimate} 550 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1080 0 0 {name=Cw_r2c m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1050 0 0 {name=l75 sig_type=std_logic lab=r2c}
-C {devices/lab_pin.sym} 840 1110 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 1120 0 0 0.2 0.2 {}
