@@ -13,23 +13,35 @@
 vdd vdd 0 pwl(0 0 5u {vdd})
 vss vss 0 0
 
-* thermopile at 0.3 V, +1 mV then -1 mV from 1.3 ms
+* Input step, reference and hold length, changed by --at outside CI
+.param vin=1m vref_level=0.35 hold_cycles=8
+
+* thermopile at 0.3 V, +vin then -vin from 1.3 ms
 vcm cm 0 0.3
-vsp sp cm pwl(0 0.5m 1.3m 0.5m 1.3001m -0.5m)
-vsn sn cm pwl(0 -0.5m 1.3m -0.5m 1.3001m 0.5m)
+vsp sp cm pwl(0 {vin/2} 1.3m {vin/2} 1.3001m {-vin/2})
+vsn sn cm pwl(0 {-vin/2} 1.3m {-vin/2} 1.3001m {vin/2})
 rsp sp inp 40k
 rsn sn inn 40k
 
-* 200 kHz clock, pd follows the supply and falls at 20 us, hold for 8 chop cycles
+* 200 kHz clock, pd follows the supply and falls at 20 us
 vclk clk_src 0 pulse(0 {vdd} 10u 2n 2n 2.498u 5u)
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 0 5u {vdd} 20u {vdd} 20.002u 0)
 rpd pd_src pd 1k
-vhc0 hc0 0 0
-vhc1 hc1 0 0
-vhc2 hc2 0 0
-rhc3 hc3 vdd 100
-vref vref_src 0 0.35
+* hold length pins, tied through 100 Ohm as on the board
+.param hc0_level={hold_cycles - 2*floor(hold_cycles/2)}
+.param hc1_level={floor(hold_cycles/2) - 2*floor(hold_cycles/4)}
+.param hc2_level={floor(hold_cycles/4) - 2*floor(hold_cycles/8)}
+.param hc3_level={floor(hold_cycles/8)}
+rhc0 hc0 hc0_node 100
+rhc1 hc1 hc1_node 100
+rhc2 hc2 hc2_node 100
+rhc3 hc3 hc3_node 100
+vhc0 hc0_node 0 pwl(0 0 5u {vdd*hc0_level})
+vhc1 hc1_node 0 pwl(0 0 5u {vdd*hc1_level})
+vhc2 hc2_node 0 pwl(0 0 5u {vdd*hc2_level})
+vhc3 hc3_node 0 pwl(0 0 5u {vdd*hc3_level})
+vref vref_src 0 {vref_level}
 rref vref_src vref 100
 
 xdut inp inn clk pd hc0 hc1 hc2 hc3 vref out ready vdd vss shrewchop

@@ -1,5 +1,7 @@
 """Wake-up time, channel gain and supply current."""
 
+import os
+
 import _common
 from shrewchop.measure import (MeasureError, drift, finite, load_wrdata,
                                settling_time, window_mean)
@@ -9,9 +11,10 @@ def measure():
     command = _common.parser(__doc__)
     command.add_argument("--period", type=float, default=10e-6, help="chop period (s)")
     command.add_argument("--release", type=float, default=20e-6, help="pd falls (s)")
-    command.add_argument("--switch", type=float, default=1.3e-3, help="input steps to -1 mV (s)")
+    command.add_argument("--switch", type=float, default=1.3e-3, help="input steps to -vin (s)")
     command.add_argument("--stop", type=float, default=2.1e-3, help="end of the record (s)")
-    command.add_argument("--step", type=float, default=1e-3, help="input magnitude (V)")
+    command.add_argument("--step", type=float, default=float(os.environ.get("SIGNOFF_VIN", 1e-3)),
+                         help="input magnitude (V), by default the deck's vin")
     command.add_argument("--final-periods", type=int, default=4)
     arguments = command.parse_args()
     folder = _common.run_folder(arguments)
