@@ -275,18 +275,6 @@ C {devices/lab_pin.sym} 1140 640 0 0 {name=l57 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1180 670 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {5 uA R1-end sink, 0.24 V overdrive for low noise} 1200 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 640 0 0 {name=Cw_drivea m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 610 0 0 {name=l60 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 1480 670 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 640 0 0 {name=Cw_taila m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 610 0 0 {name=l62 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 1800 670 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {wire load estimate} 1830 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 860 0 0 {name=Cw_gatea m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l64 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 200 890 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 860 0 0 {name=MTB
 L=2
 W=48
@@ -489,39 +477,3 @@ C {devices/lab_pin.sym} 500 1300 0 0 {name=l110 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 1330 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1300 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {5 uA R1-end sink, 0.24 V overdrive for low noise} 560 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1300 0 0 {name=Cw_driveb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1270 0 0 {name=l113 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 840 1330 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 1300 0 0 {name=Cw_tailb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 1270 0 0 {name=l115 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1160 1330 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 1300 0 0 {name=Cw_gateb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 1270 0 0 {name=l117 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 1480 1330 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1300 0 0 {name=Cw_ra m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 1270 0 0 {name=l119 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1800 1330 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {wire load estimate} 1830 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1520 0 0 {name=Cw_rb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1490 0 0 {name=l121 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 200 1550 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 1560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1520 0 0 {name=Cw_xp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1490 0 0 {name=l123 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 520 1550 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {wire load estimate} 550 1560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1520 0 0 {name=Cw_xn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1490 0 0 {name=l125 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 840 1550 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 1560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 1520 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 1490 0 0 {name=l127 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1160 1550 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 1520 0 0 {name=Cw_inn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 1490 0 0 {name=l129 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1480 1550 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 1560 0 0 0.2 0.2 {}

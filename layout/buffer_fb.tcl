@@ -1,0 +1,506 @@
+# Feedback buffer layout
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via1 with its metal pads, centred at x y
+proc via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Via2 with its metal pads, centred at x y
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Via3 with its metal pads, centred at x y
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Metal2 track and metal3 trunk
+proc track {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.15}]
+}
+proc trunk {x y1 y2} {
+    rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.25}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# Metal1 strap from y1 to a via at y2
+proc strap {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+    via $x $y2
+}
+
+# Contact down a vertical source or drain strip
+proc strip {contact x y1 y2} {
+    rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+    rect viali [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y1 + 0.06}] [expr {$x + 0.115}] [expr {$y2 - 0.06}]
+}
+
+# Contact along a horizontal strip of a rotated device
+proc hstrip {contact x1 x2 y} {
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
+}
+
+# Poly contact 0.45 um beyond a diffusion edge, dx dy pointing away from it
+proc gate {x y dx dy} {
+    set cx [expr {$x + 0.45 * $dx}]
+    set cy [expr {$y + 0.45 * $dy}]
+    if {$dx == 0} {
+        rect poly [expr {$x - 0.185}] [expr {min($y, $y + 0.71 * $dy)}] [expr {$x + 0.185}] [expr {max($y, $y + 0.71 * $dy)}]
+    } else {
+        rect poly [expr {min($x, $x + 0.71 * $dx)}] [expr {$y - 0.185}] [expr {max($x, $x + 0.71 * $dx)}] [expr {$y + 0.185}]
+    }
+    rect polycont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    rect li [expr {$cx - 0.085}] [expr {$cy - 0.17}] [expr {$cx + 0.085}] [expr {$cy + 0.17}]
+    rect viali [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+    rect metal1 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    return [list $cx $cy]
+}
+
+# Finger island along x with vertical gates
+# Strips and gates alternate from x0; returns the strip and gate centres.
+proc fingers {diff fet contact x0 y0 w l count} {
+    set sd 0.29
+    set x1 [expr {$x0 + ($count + 1) * $sd + $count * $l}]
+    rect $diff $x0 $y0 $x1 [expr {$y0 + $w}]
+    set strips {}
+    set gates {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set xa [expr {$x0 + $i * ($sd + $l)}]
+        lappend strips [expr {$xa + $sd / 2.0}]
+        strip $contact [expr {$xa + $sd / 2.0}] $y0 [expr {$y0 + $w}]
+        if {$i < $count} {
+            set ga [expr {$xa + $sd}]
+            rect $fet $ga $y0 [expr {$ga + $l}] [expr {$y0 + $w}]
+            rect poly $ga [expr {$y0 - 0.13}] [expr {$ga + $l}] $y0
+            rect poly $ga [expr {$y0 + $w}] [expr {$ga + $l}] [expr {$y0 + $w + 0.13}]
+            lappend gates [expr {$ga + $l / 2.0}]
+        }
+    }
+    return [list $strips $gates]
+}
+
+# Substrate or well tap rail with its metal1
+proc rail {diff cont x1 x2 y} {
+    rect $diff [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect $cont [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.22}] [expr {$y - 0.085}] [expr {$x2 - 0.22}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+load buffer_fb -silent
+tech unlock *
+snap internal
+
+# Cell outline and vss rails
+# The b half mirrors the a half about x = 0, except the input pairs and
+# their loads, whose b pair is the a pair shifted. A linear gradient then
+# moves both followers' offsets alike, and it cancels in their difference.
+set edge 26.3
+set vssrails {0.25 19.1 28.5 39.5}
+foreach y $vssrails {
+    rail psubdiff psubdiffcont [expr {-$edge}] $edge $y
+}
+foreach x [list [expr {-$edge + 0.15}] [expr {$edge - 0.15}]] {
+    rect metal1 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 39.75
+}
+
+# Sink and bias block, L = 8 um fingers of W = 1 um with a common gate
+# Rows from the bottom: bias BAAB and ABBA (A = MB0, B = MB1), then sinks
+# ABBA, BAAB, ABBA (A = MSA, B = MSB). The lists give each row's strip nets
+# from left to right.
+set rows {
+    {1.45 {pbias vss ibias vss pbias}}
+    {3.45 {ibias vss pbias vss ibias}}
+    {6.15 {sinka vss sinkb vss sinka}}
+    {8.15 {sinkb vss sinka vss sinkb}}
+    {10.15 {sinka vss sinkb vss sinka}}
+}
+set up(1.45) 2.95
+set down(1.45) 1.0
+set up(3.45) 4.95
+set down(3.45) 2.95
+set up(6.15) 7.65
+set down(6.15) 5.65
+set up(8.15) 9.65
+set down(8.15) 7.65
+set up(10.15) 11.65
+set down(10.15) 9.65
+set x0 -16.725
+set dummyx [list -25.575 16.995]
+foreach row $rows {
+    lassign $row y nets
+    lassign [fingers ndiff nfet ndiffc $x0 $y 1.0 8.0 4] strips gates
+    foreach x $strips net $nets k {0 1 2 3 4} {
+        if {$net eq "vss"} { continue }
+        if {$k == 2} {
+            strap $x [expr {$y + 0.06}] $down($y)
+        } else {
+            strap $x [expr {$y + 0.94}] $up($y)
+        }
+    }
+    foreach xd $dummyx {
+        fingers ndiff nfet ndiffc $xd $y 1.0 8.0 1
+    }
+}
+
+# Continuous gate stripes through the five rows
+set top [expr {10.15 + 1.0 + 0.13}]
+foreach x [concat $gates [list -21.285 21.285]] {
+    rect poly [expr {$x - 4.0}] 1.32 [expr {$x + 4.0}] $top
+}
+foreach x $gates {
+    gate $x 1.45 0 -1
+    rect metal1 [expr {$x - 0.145}] 0.855 [expr {$x + 0.65}] 1.145
+    via [expr {$x + 0.5}] 1.0
+}
+
+# Vss strips and dummy gates down to the bottom rail
+foreach x [list -8.29 8.29 -25.43 -17.14 17.14 25.43] {
+    rect metal1 [expr {$x - 0.115}] 0.0 [expr {$x + 0.115}] 11.09
+}
+foreach x {-21.285 21.285} {
+    gate $x 1.45 0 -1
+    rect metal1 [expr {$x - 0.145}] 0.4 [expr {$x + 0.145}] 1.0
+}
+
+# Sink and bias tracks
+track 1.0 -16.71 16.71
+track 2.95 -16.58 16.58
+track 4.95 -16.58 16.58
+track 5.65 0 14.5
+track 7.65 -16.58 16.58
+track 9.65 -16.58 16.58
+track 11.65 -16.58 16.58
+track 12.35 13.0 14.5
+trunk -14.5 1.0 4.95
+trunk -14.5 7.65 11.65
+trunk 14.5 5.65 12.35
+trunk 14.5 9.65 12.35
+
+# Cascodes and their bias diode, rotated, with one vcasc gate bar
+# Each column from the bottom: sinka, vcasc gate, ra (MCA) and rcasc,
+# vcasc gate, vcasc (MB4).
+set yl 12.9
+rect poly -16.13 13.19 16.13 15.19
+foreach {x1 x2} {-16 -12 -1 1 12 16} {
+    rect ndiff $x1 $yl $x2 15.48
+    rect nfetlvt $x1 13.19 $x2 15.19
+    hstrip ndiffc $x1 $x2 13.045
+    hstrip ndiffc $x1 $x2 15.335
+}
+strap -13.0 13.045 11.65
+strap 13.0 13.045 12.35
+
+# Tie the diode's gate bar to its drain
+rect polycont 1.415 14.105 1.585 14.275
+rect li 1.415 14.025 1.585 15.42
+rect li 0.8 15.25 1.585 15.42
+
+# Pass devices, rotated, W = 20 um
+# Each from the bottom: ra strip, gatea gate, xp strip.
+foreach side {a b} sign {-1 1} {
+    set xin [expr {4.0 * $sign}]
+    set xout [expr {24.0 * $sign}]
+    set x1 [expr {min($xin, $xout)}]
+    set x2 [expr {max($xin, $xout)}]
+    rect poly [expr {$x1 - 0.13}] 16.04 [expr {$x2 + 0.13}] 18.04
+    rect ndiff $x1 15.75 $x2 18.33
+    rect nfetlvt $x1 16.04 $x2 18.04
+    hstrip ndiffc $x1 $x2 15.895
+    hstrip ndiffc $x1 $x2 18.185
+    set pass($side) [gate $xout 17.04 $sign 0]
+
+    # Join the pass source to the cascode drain
+    set c1 [expr {min(12.1 * $sign, 15.9 * $sign)}]
+    set c2 [expr {max(12.1 * $sign, 15.9 * $sign)}]
+    rect metal1 $c1 15.22 $c2 16.01
+}
+
+# Bias trunks from the diode
+via -0.6 13.045
+rect metal2 -0.73 13.045 -0.47 13.6
+via 0.6 15.335
+rect metal2 0.47 15.335 0.73 15.9
+
+# Gate trunks from the pass devices to the second stages
+foreach side {a b} sign {-1 1} {
+    lassign $pass($side) px py
+    via $px $py
+    track $py $px [expr {25.0 * $sign}]
+}
+
+# Resistor bank, bars of L = 44.415 um (RZ) and 44.675 um (RCS)
+# Bottom to top: dummy, RCS4 to RCS1, RZA1, RZA2, RZB2, RZB1, dummy.
+# Each resistor is split into bars in series, which LVS merges back. Every
+# extra bar adds one contact resistance of about 0.6 kOhm in simulation.
+# Magic counts 0.08 um of each contact head into the resistor length.
+set head 2.16
+set overlap 0.08
+set bars {D RCS4 RCS3 RCS2 RCS1 RZA1 RZA2 RZB2 RZB1 D}
+set length(D) 44.415
+set length(RZA1) 44.415
+set length(RZA2) 44.415
+set length(RZB1) 44.415
+set length(RZB2) 44.415
+set length(RCS1) 44.675
+set length(RCS2) 44.675
+set length(RCS3) 44.675
+set length(RCS4) 44.675
+set index 0
+foreach bar $bars {
+    set y [expr {20.0 + 0.83 * $index}]
+    set barY($index) $y
+    set half [expr {$length($bar) / 2.0 - $overlap}]
+    rect ppolyres [expr {-$half}] [expr {$y - 0.175}] $half [expr {$y + 0.175}]
+    rect xpolycontact $half [expr {$y - 0.175}] [expr {$half + $head}] [expr {$y + 0.175}]
+    rect xpolycontact [expr {-$half - $head}] [expr {$y - 0.175}] [expr {-$half}] [expr {$y + 0.175}]
+    rect viali [expr {$half + 0.085}] [expr {$y - 0.095}] [expr {$half + $head - 0.09}] [expr {$y + 0.095}]
+    rect viali [expr {-$half - $head + 0.09}] [expr {$y - 0.095}] [expr {-$half - 0.085}] [expr {$y + 0.095}]
+    rect metal1 [expr {$half + 0.025}] [expr {$y - 0.125}] [expr {$half + $head - 0.03}] [expr {$y + 0.125}]
+    rect metal1 [expr {-$half - $head + 0.03}] [expr {$y - 0.125}] [expr {-$half - 0.025}] [expr {$y + 0.125}]
+    set headL($index) [expr {-$half - $head / 2.0}]
+    set headR($index) [expr {$half + $head / 2.0}]
+    incr index
+}
+
+# Series links between head pairs, and the dummies to the rails
+proc link {side i j} {
+    global barY headL headR
+    set x [expr {$side eq "left" ? $headL($i) : $headR($i)}]
+    rect metal1 [expr {$x - 1.0}] [expr {$barY($i) - 0.125}] [expr {$x + 1.0}] [expr {$barY($j) + 0.125}]
+}
+link left 0 1
+link right 1 2
+link left 2 3
+link right 3 4
+link right 5 6
+link left 7 8
+foreach x [list $headL(0) $headR(0)] {
+    rect metal1 [expr {$x - 1.0}] 19.35 [expr {$x + 1.0}] 20.0
+}
+foreach x [list $headL(9) $headR(9)] {
+    rect metal1 [expr {$x - 1.0}] $barY(9) [expr {$x + 1.0}] 28.25
+}
+
+# Cascode bias resistor to its diode
+track $barY(4) -0.6 -23.2
+via -23.2 $barY(4)
+trunk -0.6 13.6 $barY(4)
+
+# Miller capacitors, 9 um by 9 um, top plate gatea on metal4
+foreach side {a b} sign {-1 1} {
+    set x1 [expr {min(8.5 * $sign, 17.5 * $sign)}]
+    set x2 [expr {max(8.5 * $sign, 17.5 * $sign)}]
+    rect metal3 [expr {$x1 - 0.14}] 29.76 [expr {$x2 + 0.14}] 39.04
+    rect mimcap $x1 29.9 $x2 38.9
+    rect mimcapcontact [expr {$x1 + 0.2}] 30.1 [expr {$x2 - 0.2}] 38.7
+    rect metal4 [expr {$x1 + 0.15}] 30.05 [expr {$x2 - 0.15}] 38.75
+    set xg [expr {25.0 * $sign}]
+    rect metal4 [expr {min($xg, $x1)}] 34.25 [expr {max($xg, $x2)}] 34.55
+    via3 $xg 34.4
+
+    # Bottom plate to the zero resistor
+    set xz [expr {22.6 * $sign}]
+    set xd [expr {23.8 * $sign}]
+    set ir [expr {$side eq "a" ? 6 : 7}]
+    set id [expr {$side eq "a" ? 5 : 8}]
+    via $xz $barY($ir)
+    via2 $xz $barY($ir)
+    rect metal3 [expr {$xz - 0.2}] $barY($ir) [expr {$xz + 0.2}] 30.7
+    rect metal3 [expr {min($xz, $x1)}] 30.3 [expr {max($xz, $x2)}] 30.7
+    via $xd $barY($id)
+    via2 $xd $barY($id)
+}
+
+# Second stages and loads, L = 4 um, W = 2 um
+# MDA with a dummy, the a loads, the b loads (shifted), then the mirror of
+# MDA. Drains and gates go up to three tracks, sources down to the rail.
+set yn 40.6
+set wn 2.0
+set ynt [expr {$yn + $wn}]
+set t1 43.7
+set t2 44.4
+set t3 45.1
+lassign [fingers ndiff nfet ndiffc -18.51 $yn $wn 4.0 2] s g
+lassign $s sgatea svss1 svss2
+lassign $g gdrivea gdummya
+lassign [fingers ndiff nfet ndiffc 9.64 $yn $wn 4.0 2] s g
+lassign $s svss3 svss4 sgateb
+lassign $g gdummyb gdriveb
+lassign [fingers ndiff nfet ndiffc -9.37 $yn $wn 4.0 2] s g
+lassign $s smirrora svss5 sdrivea
+set gloada $g
+lassign [fingers ndiff nfet ndiffc 0.5 $yn $wn 4.0 2] s g
+lassign $s smirrorb svss6 sdriveb
+set gloadb $g
+foreach x [list $svss1 $svss2 $svss3 $svss4 $svss5 $svss6] {
+    rect metal1 [expr {$x - 0.115}] 39.5 [expr {$x + 0.115}] [expr {$yn + 0.1}]
+}
+foreach x [list $gdummya $gdummyb] {
+    gate $x $yn 0 -1
+    rect metal1 [expr {$x - 0.145}] 39.7 [expr {$x + 0.145}] 40.2
+}
+foreach x [concat $gloada $gloadb] {
+    gate $x $ynt 0 1
+    strap $x 43.05 $t2
+}
+foreach x [list $gdrivea $gdriveb] {
+    gate $x $ynt 0 1
+    strap $x 43.05 $t1
+}
+strap $sgatea [expr {$ynt - 0.06}] $t3
+strap $sgateb [expr {$ynt - 0.06}] $t3
+strap $smirrora [expr {$ynt - 0.06}] $t2
+strap $smirrorb [expr {$ynt - 0.06}] $t2
+strap $sdrivea [expr {$ynt - 0.06}] $t1
+strap $sdriveb [expr {$ynt - 0.06}] $t1
+
+# Input pairs in their own wells, each pair between two dummies
+# Each pair's strips are mirror, tail and drive, its gates k and in. The
+# dummies tie to the tail.
+set yi 46.4
+set wi 0.5
+set yit [expr {$yi + $wi}]
+set ytap 48.1
+foreach side {a b} shift {0 12.2} {
+    set xw [expr {-11.565 + $shift}]
+    rect nwell $xw 46.0 [expr {$xw + 10.93}] 48.6
+    rail nsubdiff nsubdiffcont [expr {$xw + 0.25}] [expr {$xw + 10.68}] $ytap
+    foreach xd [list [expr {$xw + 0.18}] [expr {$xw + 8.17}]] {
+        lassign [fingers pdiff pfetlvt pdiffc $xd $yi $wi 2.0 1] s g
+        foreach x $s {
+            rect metal1 [expr {$x - 0.115}] [expr {$yi + 0.06}] [expr {$x + 0.115}] $ytap
+        }
+        gate [lindex $g 0] $yit 0 1
+        rect metal1 [expr {[lindex $g 0] - 0.145}] 47.35 [expr {[lindex $g 0] + 0.145}] $ytap
+    }
+    lassign [fingers pdiff pfetlvt pdiffc [expr {$xw + 3.03}] $yi $wi 2.0 2] s g
+    set pair($side) $s
+    set ingate($side) $g
+    lassign $s xm xt xd
+    strap $xm [expr {$yi + 0.06}] $t2
+    strap $xd [expr {$yi + 0.06}] $t1
+    rect metal1 [expr {$xt - 0.115}] [expr {$yi + 0.06}] [expr {$xt + 0.115}] $ytap
+    foreach x $g {
+        gate $x $yit 0 1
+    }
+}
+
+# Drive, mirror and gate tracks
+track $t1 -23.8 $sdrivea
+track $t1 [lindex $pair(b) 2] 23.8
+track $t2 $smirrora [lindex $gloada 1]
+track $t2 $smirrorb [lindex $gloadb 1]
+track $t3 -25.0 $sgatea
+track $t3 $sgateb 25.0
+
+# Load and tail devices, L = 2 um, W = 8 um, common gate pbias
+# A dummy, MFA and MB2, a dummy, the tails ABBA (A = MTA, B = MTB), a dummy,
+# MB3 and MFB, a dummy. Drains go down, sources and dummy gates up to vdd.
+set yp 52.0
+set wp 8.0
+set ypt [expr {$yp + $wp}]
+set yvdd 61.2
+rect nwell -17.0 49.9 17.0 61.75
+rail nsubdiff nsubdiffcont -16.8 16.8 $yvdd
+lassign [fingers pdiff pfet pdiffc -13.445 $yp $wp 2.0 2] s g
+lassign $s pgatea pvdd1 ppbias
+set pgates $g
+lassign [fingers pdiff pfet pdiffc 8.575 $yp $wp 2.0 2] s g
+lassign $s pvcasc pvdd2 pgateb
+set pgates [concat $pgates $g]
+lassign [fingers pdiff pfet pdiffc -4.725 $yp $wp 2.0 4] s g
+lassign $s ptaila1 pvdd3 ptailb pvdd4 ptaila2
+set pgates [concat $pgates $g]
+set pvdd [list $pvdd1 $pvdd2 $pvdd3 $pvdd4]
+foreach xd {-7.575 4.995 -16.295 13.715} {
+    lassign [fingers pdiff pfet pdiffc $xd $yp $wp 2.0 1] s g
+    set pvdd [concat $pvdd $s]
+    gate [lindex $g 0] $ypt 0 1
+    rect metal1 [expr {[lindex $g 0] - 0.145}] 60.45 [expr {[lindex $g 0] + 0.145}] $yvdd
+}
+foreach x $pvdd {
+    rect metal1 [expr {$x - 0.115}] [expr {$yp + 0.06}] [expr {$x + 0.115}] $yvdd
+}
+foreach x $pgates {
+    gate $x $ypt 0 1
+    via $x 60.45
+}
+track 60.45 [lindex $pgates 0] [lindex $pgates 3]
+strap $ppbias [expr {$ypt - 0.06}] 60.45
+
+# Tail tracks, tail a straight down to its well tap
+set ta 50.6
+set tb 49.9
+set tc 49.2
+rect metal1 [expr {$ptaila1 - 0.115}] $ytap [expr {$ptaila1 + 0.115}] [expr {$yp + 0.06}]
+via $ptaila1 $ta
+strap $ptaila2 [expr {$yp + 0.06}] $ta
+track $ta $ptaila1 $ptaila2
+strap $ptailb [expr {$yp + 0.06}] $tb
+track $tb $ptailb 2.0
+strap 2.0 $ytap $tb
+
+# Second-stage loads and cascode bias down the trunks
+strap $pgatea [expr {$yp + 0.06}] $tb
+track $tb -25.0 $pgatea
+strap $pgateb [expr {$yp + 0.06}] $tb
+track $tb $pgateb 25.0
+strap $pvcasc [expr {$yp + 0.06}] $tc
+track $tc 0.6 $pvcasc
+
+# Trunks
+trunk -2.6 2.95 60.45
+trunk 0.6 15.9 $tc
+foreach side {a b} sign {-1 1} {
+    set xg [expr {25.0 * $sign}]
+    set xd [expr {23.8 * $sign}]
+    set id [expr {$side eq "a" ? 5 : 8}]
+    lassign $pass($side) px py
+    trunk $xg $py $tb
+    via2 $xg $t3
+    trunk $xd $barY($id) $t1
+}
+
+# Ports
+pin vdd metal1 -16.0 [expr {$yvdd - 0.25}] -15.5 [expr {$yvdd + 0.25}]
+pin vss metal1 -26.0 0.0 -25.5 0.5
+pin ibias metal2 -16.84 0.85 -16.3 1.15
+pin ra metal1 -15.9 15.22 -12.1 16.01
+pin rb metal1 12.1 15.22 15.9 16.01
+pin xp metal1 -20.0 18.07 -8.0 18.3
+pin xn metal1 8.0 18.07 20.0 18.3
+foreach side {a b} k {ka kb} in {inp inn} {
+    lassign $ingate($side) xk xi
+    pin $k metal1 [expr {$xk - 0.145}] 47.205 [expr {$xk + 0.145}] 47.495
+    pin $in metal1 [expr {$xi - 0.145}] 47.205 [expr {$xi + 0.145}] 47.495
+}
+
+# Write
+gds write buffer_fb.gds
+quit -noprompt
