@@ -41,6 +41,30 @@ A buffer loop that crossed unity three times
     oscillated at 23 MHz in transient. The bench now takes the worst margin
     over every crossing of each loop.
 
+A hidden in-phase mode of the input buffer
+    cfia_tran at ss had one sample with a gain of 79.5, and the stability
+    bench gave buffer_in about 3 dB of gain margin. R1 loads the two
+    followers only when they move apart, so in phase their loop gain is about
+    3.7 times higher. Probed on both halves at once, that mode had 32 to 44
+    degrees and 3 to 5 dB of margin, which the one-sided probe hid. The pass
+    current is now 5 uA, the second stage 3 uA, Rz 29 kOhm and Cc 0.97 pF,
+    and the stability bench probes each buffer in both modes and prints
+    every loop's gain margin. Both modes keep at least 51.8 degrees and
+    12.6 dB at tt, ss and ff.
+
+Current balance at the fold
+    Seed 9 of cfia_tran at ss put outp and outn at 0.14 V. The top sources
+    fell 4% short at ss because their replica diode sat at 1.1 V of vds
+    against 0.23 V at the summing nodes, and the CMFB's range of +-0.5 uA
+    per side saturated. A cascode from vcp now holds the replica at the
+    summing nodes' vds, the replica carries 2 uA and the fixed output sink
+    1.7 uA.
+
+Feedback buffer sinks near triode
+    The levels bench gave the buffer_fb sinks 16 mV of vds - vdsat at ss.
+    The cascode bias resistor is now 200 kOhm, which leaves 45 mV at ss and
+    66 mV at tt.
+
 Filter
 ------
 
@@ -57,6 +81,50 @@ Cascode threshold error through the fold resistor
     input as about dVt/(R gm), some 0.45 mV. Wider cascodes and a 930 kOhm
     load halve the loop's offset. The loop still dominates the filter
     offset, at about 0.46 mV sigma and 14 mV of output per mV.
+
+Chop clock
+----------
+
+Chop clock lost edges inside single time steps
+    In the function bench at ss, phi stopped from 40 us and the channel
+    never left hold. A short deck of clkgen, the sequencer and four chopper
+    loads, from the same supply ramp at reltol = 1e-3, showed why. At the clk
+    edge at 25 us one accepted step ran from 25.00125 to 25.00200 us. Inside
+    it the divider's master latch fell from 1.61 V to 0.11 V while its D
+    input read the same at both ends of the step, so the divider missed the
+    edge, and so did one retiming flop. With the divider's feedback held for
+    20 ns by an RC it still missed every edge, so hold margin was not the
+    cause. The cells keep their state on femtofarad nodes whose charge is
+    below ngspice's chgtol, and step control never shortened a step across
+    their switching. The old circuit also lost edges at tt under 1e-3 and at
+    ff under 1e-4. The divider now keeps its two states as charge on 0.2 pF
+    MIM nodes written by tristate inverters, a mux picks the phases on the
+    rising edge, and pd is sampled onto MIM nodes so that the clock gate
+    changes only while clk is low and no runt pulse is possible. A nor2_1
+    with tied inputs balances the mux's edges. The clock bench counts phase
+    edges over a supply ramp and two pd releases, one 1 ns from a clk edge,
+    and its edge error is 0 at tt, ss and ff under both tolerances. Because
+    the divider nodes are dynamic, clk must keep running while pd is low.
+
+Layout
+------
+
+Resistor length in Magic's extraction
+    The first rarray extraction gave every unit 0.16 um more than drawn,
+    because Magic counts 0.08 um of each contact head into the body. The
+    script now draws each body 0.16 um short, and the extracted lengths
+    equal the schematic's (88.83 and 90.46 um).
+
+Latch-up distance in a widened input pair
+    With the buffer_in pairs tried at W = 120 um in two rows, Magic reported
+    52 LU.3 errors, because taps sat only above and below the rows. Each
+    input well now has a tap ring, whose side contacts stop 0.3 um short of
+    the strips to keep licon.2.
+
+Finger counts that do not tile
+    W = 100 um in ten fingers gives ten fingers a row, which the ABBA
+    pattern cannot tile, and the drawing joined the wrong strips (LVS
+    failed). The buffer_in script now stops on such counts.
 
 Open failures
 -------------

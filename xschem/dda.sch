@@ -143,9 +143,9 @@ C {devices/lab_pin.sym} 720 390 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l31 lab=rt4}
 C {devices/lab_pin.sym} 700 420 0 0 {name=l32 lab=vss}
 T {0.15 V degeneration} 780 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MCD
+C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MCD1
 L=20
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,8 +159,26 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1100 390 0 1 {name=l33 lab=vcn}
 C {devices/lab_pin.sym} 1060 420 0 0 {name=l34 lab=vcn}
-C {devices/lab_pin.sym} 1100 450 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=l36 lab=vss}
+N 1100 450 1100 490 {lab=vcnm}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 520 0 0 {name=MCD2
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 520 0 0 {name=l34b lab=vcn}
+C {devices/lab_pin.sym} 1100 550 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1100 520 0 1 {name=l36b lab=vss}
+T {two 1/20 in series, because the 0.42 um bin has a negative pclm at ss} 1140 560 0 0 0.2 0.2 {}
 T {cascode bias, holds the fold nodes near 0.3 V} 1140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 420 0 0 {name=MT5
 L=16
