@@ -82,6 +82,16 @@ Cascode threshold error through the fold resistor
     load halve the loop's offset. The loop still dominates the filter
     offset, at about 0.46 mV sigma and 14 mV of output per mV.
 
+Operating point lost at ss on a bad model bin
+    In the whole sign-off run, cfia_tran at ss lost samples 3, 4 and 9,
+    chain_tran at ss lost samples 3 and 4, and the function bench at ss
+    stopped at its first time point, each with every node at NaN. An
+    operating point of the same deck with the kit's model checks on stopped
+    at the translator's cascode-bias diode MCD (W = 0.42 um, L = 20 um), whose
+    model bin has a negative pclm at ss. The diode is now two W = 1 um,
+    L = 20 um devices in series, whose bin keeps pclm near 0.08, and those
+    samples and the function bench at ss run.
+
 Chop clock
 ----------
 

@@ -19,6 +19,22 @@ def parser(description):
     return result
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (2m, 1.5k)."""
+    word = text.strip().lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if word.endswith(suffix):
+            try:
+                return float(word[:-len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    return float(word)
+
+
 def run_folder(arguments):
     """The run folder, or a failure when none is given."""
     if not arguments.dir:

@@ -13,7 +13,8 @@ def measure():
     command.add_argument("--release", type=float, default=20e-6, help="pd falls (s)")
     command.add_argument("--switch", type=float, default=1.3e-3, help="input steps to -vin (s)")
     command.add_argument("--stop", type=float, default=2.1e-3, help="end of the record (s)")
-    command.add_argument("--step", type=float, default=float(os.environ.get("SIGNOFF_VIN", 1e-3)),
+    command.add_argument("--step", type=_common.spice_number,
+                         default=_common.spice_number(os.environ.get("SIGNOFF_VIN", "1e-3")),
                          help="input magnitude (V), by default the deck's vin")
     command.add_argument("--final-periods", type=int, default=4)
     arguments = command.parse_args()
