@@ -9,8 +9,10 @@ from pathlib import Path
 POWER_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
 
-# Estimated routing load of a short net inside a small standard-cell block
-WIRE_CAP = "2f"
+# Load each net with 20 fF, above a short routed net's estimate. With 2 fF
+# the charge that a flop moves stays under ngspice's chgtol, and one time
+# step at a clk edge was seen to reset every flop at ss.
+WIRE_CAP = "20f"
 
 
 class ConvertError(Exception):
@@ -122,7 +124,7 @@ def convert(verilog_text, pin_orders):
         label = instance.strip("\\").strip("_") or "cell"
         lines.append(f"x{label} {' '.join(nodes)} {cell_type}")
 
-    lines.append("* estimated wire loads")
+    lines.append("* net loads")
     for index, net in enumerate(sorted(nets)):
         lines.append(f"cw{index} {net} vss {WIRE_CAP}")
     lines.append(f".ends {name}")
