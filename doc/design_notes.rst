@@ -116,6 +116,19 @@ Chop clock lost edges inside single time steps
     and its edge error is 0 at tt, ss and ff under both tolerances. Because
     the divider nodes are dynamic, clk must keep running while pd is low.
 
+Sequencer reset inside one time step
+    At ss the channel went back to hold while pd stayed low: in the function
+    bench at hold_cycles 15 at 2.075 ms, at +2 mV full scale at 0.55 ms and
+    0.78 ms, and after the second wake-up of the rewake bench at 2.2 ms.
+    A probe of the sequencer showed every flop fall to its reset state within
+    one accepted step of 0.65 ns at a clk edge, before phi had moved and with
+    no input of the sequencer changing, so no race or reset explains it. The
+    nets carried 2 fF, so the charge that a flop moves was under ngspice's
+    chgtol, and step control did not see it. With 20 fF on each net the
+    same +2 mV deck held its state to its end, and the converter now loads
+    every sequencer net with 20 fF. The routed sequencer's extraction will
+    replace these loads.
+
 Layout
 ------
 
