@@ -338,7 +338,7 @@ foreach side {a b} sign {-1 1} {
 }
 
 # Second stages and loads, L = 4 um, W = 2 um
-# MDA with a dummy, the a loads, the b loads (shifted), then the mirror of
+# MDA in two fingers, the a loads, the b loads (shifted), then the mirror of
 # MDA. Drains and gates go up to three tracks, sources down to the rail.
 set yn 40.6
 set wn 2.0
@@ -347,34 +347,31 @@ set t1 43.7
 set t2 44.4
 set t3 45.1
 lassign [fingers ndiff nfet ndiffc -18.51 $yn $wn 4.0 2] s g
-lassign $s sgatea svss1 svss2
-lassign $g gdrivea gdummya
+lassign $s sgatea svss1 sgatea2
+set gdrivea $g
 lassign [fingers ndiff nfet ndiffc 9.64 $yn $wn 4.0 2] s g
-lassign $s svss3 svss4 sgateb
-lassign $g gdummyb gdriveb
+lassign $s sgateb2 svss4 sgateb
+set gdriveb $g
 lassign [fingers ndiff nfet ndiffc -9.37 $yn $wn 4.0 2] s g
 lassign $s smirrora svss5 sdrivea
 set gloada $g
 lassign [fingers ndiff nfet ndiffc 0.5 $yn $wn 4.0 2] s g
 lassign $s smirrorb svss6 sdriveb
 set gloadb $g
-foreach x [list $svss1 $svss2 $svss3 $svss4 $svss5 $svss6] {
+foreach x [list $svss1 $svss4 $svss5 $svss6] {
     rect metal1 [expr {$x - 0.115}] 39.5 [expr {$x + 0.115}] [expr {$yn + 0.1}]
-}
-foreach x [list $gdummya $gdummyb] {
-    gate $x $yn 0 -1
-    rect metal1 [expr {$x - 0.145}] 39.7 [expr {$x + 0.145}] 40.2
 }
 foreach x [concat $gloada $gloadb] {
     gate $x $ynt 0 1
     strap $x 43.05 $t2
 }
-foreach x [list $gdrivea $gdriveb] {
+foreach x [concat $gdrivea $gdriveb] {
     gate $x $ynt 0 1
     strap $x 43.05 $t1
 }
-strap $sgatea [expr {$ynt - 0.06}] $t3
-strap $sgateb [expr {$ynt - 0.06}] $t3
+foreach x [list $sgatea $sgatea2 $sgateb $sgateb2] {
+    strap $x [expr {$ynt - 0.06}] $t3
+}
 strap $smirrora [expr {$ynt - 0.06}] $t2
 strap $smirrorb [expr {$ynt - 0.06}] $t2
 strap $sdrivea [expr {$ynt - 0.06}] $t1
@@ -416,29 +413,30 @@ track $t1 -23.8 $sdrivea
 track $t1 [lindex $pair(b) 2] 23.8
 track $t2 $smirrora [lindex $gloada 1]
 track $t2 $smirrorb [lindex $gloadb 1]
-track $t3 -25.0 $sgatea
-track $t3 $sgateb 25.0
+track $t3 -25.0 $sgatea2
+track $t3 $sgateb2 25.0
 
-# Load and tail devices, L = 2 um, W = 8 um, common gate pbias
-# A dummy, MFA and MB2, a dummy, the tails ABBA (A = MTA, B = MTB), a dummy,
-# MB3 and MFB, a dummy. Drains go down, sources and dummy gates up to vdd.
+# Load and tail devices, L = 2 um, W = 8 um fingers, common gate pbias
+# A dummy, MFA (two fingers) and MB2, a dummy, the tails ABBA (A = MTA,
+# B = MTB), a dummy, MB3 and MFB (two fingers), a dummy. Drains go down,
+# sources and dummy gates up to vdd.
 set yp 52.0
 set wp 8.0
 set ypt [expr {$yp + $wp}]
 set yvdd 61.2
-rect nwell -17.0 49.9 17.0 61.75
-rail nsubdiff nsubdiffcont -16.8 16.8 $yvdd
-lassign [fingers pdiff pfet pdiffc -13.445 $yp $wp 2.0 2] s g
-lassign $s pgatea pvdd1 ppbias
+rect nwell -19.3 49.9 19.3 61.75
+rail nsubdiff nsubdiffcont -19.1 19.1 $yvdd
+lassign [fingers pdiff pfet pdiffc -15.735 $yp $wp 2.0 3] s g
+lassign $s pvdd0 pgatea pvdd1 ppbias
 set pgates $g
-lassign [fingers pdiff pfet pdiffc 8.575 $yp $wp 2.0 2] s g
-lassign $s pvcasc pvdd2 pgateb
+lassign [fingers pdiff pfet pdiffc 8.575 $yp $wp 2.0 3] s g
+lassign $s pvcasc pvdd2 pgateb pvdd5
 set pgates [concat $pgates $g]
 lassign [fingers pdiff pfet pdiffc -4.725 $yp $wp 2.0 4] s g
 lassign $s ptaila1 pvdd3 ptailb pvdd4 ptaila2
 set pgates [concat $pgates $g]
-set pvdd [list $pvdd1 $pvdd2 $pvdd3 $pvdd4]
-foreach xd {-7.575 4.995 -16.295 13.715} {
+set pvdd [list $pvdd0 $pvdd1 $pvdd2 $pvdd3 $pvdd4 $pvdd5]
+foreach xd {-7.575 4.995 -18.585 16.005} {
     lassign [fingers pdiff pfet pdiffc $xd $yp $wp 2.0 1] s g
     set pvdd [concat $pvdd $s]
     gate [lindex $g 0] $ypt 0 1
@@ -451,7 +449,7 @@ foreach x $pgates {
     gate $x $ypt 0 1
     via $x 60.45
 }
-track 60.45 [lindex $pgates 0] [lindex $pgates 3]
+track 60.45 [lindex $pgates 0] [lindex $pgates 5]
 strap $ppbias [expr {$ypt - 0.06}] 60.45
 
 # Tail tracks, tail a straight down to its well tap

@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 1500 420 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {1 uA load} 1520 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=MFA
 L=2
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,11 +233,11 @@ C {devices/lab_pin.sym} 1820 450 0 0 {name=l44 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l45 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {1 uA second-stage load} 1840 460 0 0 0.2 0.2 {}
+T {2 uA second-stage load, so the pass gate slews through a chop edge} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MDA
 L=4
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,8 +420,8 @@ C {devices/lab_pin.sym} 540 1080 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {1 uA load} 560 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
 L=2
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -436,11 +436,11 @@ C {devices/lab_pin.sym} 860 1110 0 0 {name=l95 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 820 1080 0 0 {name=l96 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1080 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {1 uA second-stage load} 880 1120 0 0 0.2 0.2 {}
+T {2 uA second-stage load, so the pass gate slews through a chop edge} 880 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1080 0 0 {name=MDB
 L=4
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
