@@ -128,14 +128,14 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l26 lab=vss}
 T {copies the core current} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 420 0 0 {name=RC
-L=115.1
+L=117.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 390 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 360 450 0 1 {name=l28 lab=vcref}
 C {devices/lab_pin.sym} 340 420 0 0 {name=l29 lab=vss}
-T {VC = I RC, 1.17 units of R1, centres the cutoff} 420 460 0 0 0.2 0.2 {}
+T {VC = I RC, 1.2 units of R1, centres the cutoff at 1.95 kHz} 420 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 420 0 0 {name=MO1
 L=10
 W=3
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 380 640 0 1 {name=l53 lab=vdd}
 T {1 uA, copy of MP1} 420 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 640 0 0 {name=MS1
 L=20
-W=0.42
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -268,10 +268,10 @@ C {devices/lab_pin.sym} 740 670 0 1 {name=l54 lab=st1}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l55 lab=pd}
 C {devices/lab_pin.sym} 740 610 0 1 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 740 640 0 1 {name=l57 lab=vdd}
-T {weak pull-up, tens of nA} 780 680 0 0 0.2 0.2 {}
+T {weak pull-up, 0.3 uA in three} 780 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 640 0 0 {name=MS2
 L=20
-W=0.42
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,11 +283,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 670 0 1 {name=l58 lab=st}
+C {devices/lab_pin.sym} 1100 670 0 1 {name=l58 lab=st2}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l59 lab=pd}
 C {devices/lab_pin.sym} 1100 610 0 1 {name=l60 lab=st1}
 C {devices/lab_pin.sym} 1100 640 0 1 {name=l61 lab=vdd}
-T {weak pull-up, tens of nA} 1140 680 0 0 0.2 0.2 {}
+T {weak pull-up} 1140 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 640 0 0 {name=MS3
 L=1
 W=1
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1460 610 0 1 {name=l62 lab=st}
 C {devices/lab_pin.sym} 1420 640 0 0 {name=l63 lab=vgn}
 C {devices/lab_pin.sym} 1460 670 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1460 640 0 1 {name=l65 lab=vss}
-T {outruns MS1 and MS2 once running} 1500 680 0 0 0.2 0.2 {}
+T {outruns the pull-up once running} 1500 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MS4
 L=1
 W=1
@@ -461,3 +461,22 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1080 1050 0 1 {name=l98 lab=st}
 C {devices/lab_pin.sym} 1080 1110 0 1 {name=l99 lab=vss}
 T {wire load estimate} 1140 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1080 0 0 {name=MS6
+L=20
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 1110 0 1 {name=l100 lab=st}
+C {devices/lab_pin.sym} 1420 1080 0 0 {name=l101 lab=pd}
+C {devices/lab_pin.sym} 1460 1050 0 1 {name=l102 lab=st2}
+C {devices/lab_pin.sym} 1460 1080 0 1 {name=l103 lab=vdd}
+T {0.8 um, because the 0.42 um and 1 um bins have a negative pclm at ss} 1500 1120 0 0 0.2 0.2 {}
