@@ -73,7 +73,15 @@ rfvref fvr fvref 100
 vfhold fhold 0 0
 
 * Filter as spice/filter.sp wires it, loading the amplifier outputs
-xgm1 outp outn fvref fout fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
+* The translator's output is brought out as fy, so a probe can sit between it
+* and the node fp that its feedback input and gm4 number 1 share.
+xrfp fnp outp 0 sky130_fd_pr__res_high_po_0p35 L=17940
+xrfn fnn outn 0 sky130_fd_pr__res_high_po_0p35 L=17940
+xcfd fnp fnn sky130_fd_pr__cap_mim_m3_1 W=12.65 L=12.65
+xcfp fnp 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+xcfn fnn 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+xshift fp fvref fnn fnp fy ib_gm1 vdd 0 dda
+xgm1 fp fout vdd vdd fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
 xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open
 xc1a fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xc1b fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -97,7 +105,12 @@ cwfa fa 0 10f
 cwfout fout 0 10f
 cfload fout 0 5p
 
-* Probes: drain holding loops a and b of gm4 number 1 and 2
+* Start the operating point search with the filter at the reference
+.nodeset v(fp)=0.35 v(fa)=0.35 v(fout)=0.35
+
+* Probes: translator, then drain holding loops a and b of gm4 number 1 and 2
+vpt fp fy dc 0 ac 0
+ipt 0 fp dc 0 ac 0
 vp1a ga1 ha1 dc 0 ac 0
 ip1a 0 ga1 dc 0 ac 0
 vp1b gb1 hb1 dc 0 ac 0
@@ -251,6 +264,14 @@ alter @vp2b[acmag]=0
 alter @ip2b[acmag]=1
 ac dec 20 10 1g
 
+* Sweep the translator loop
+alter @ip2b[acmag]=0
+alter @vpt[acmag]=1
+ac dec 20 10 1g
+alter @vpt[acmag]=0
+alter @ipt[acmag]=1
+ac dec 20 10 1g
+
 * Combine the holding-loop injections
 let tv = -ac13.v(ha1)/ac13.v(ga1)
 let ti = ac14.i(vp1a)/(1 - ac14.i(vp1a))
@@ -264,9 +285,12 @@ let t_hold2a = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac19.v(hb2)/ac19.v(gb2)
 let ti = ac20.i(vp2b)/(1 - ac20.i(vp2b))
 let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac21.v(fy)/ac21.v(fp)
+let ti = ac22.i(vpt)/(1 - ac22.i(vpt))
+let t_translator = (tv*ti - 1)/(tv + ti + 2)
 
 * Gain and phase of each holding loop
-setplot ac20
+setplot ac22
 let db_hold1a = db(t_hold1a)
 let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
 let db_hold1b = db(t_hold1b)
@@ -275,10 +299,13 @@ let db_hold2a = db(t_hold2a)
 let ph_hold2a = 180 + 180/pi*cph(t_hold2a)
 let db_hold2b = db(t_hold2b)
 let ph_hold2b = 180 + 180/pi*cph(t_hold2b)
+let db_translator = db(t_translator)
+let ph_translator = 180 + 180/pi*cph(t_translator)
 meas ac loopgain_hold1a_db find db_hold1a at=10
 meas ac loopgain_hold1b_db find db_hold1b at=10
 meas ac loopgain_hold2a_db find db_hold2a at=10
 meas ac loopgain_hold2b_db find db_hold2b at=10
+meas ac loopgain_translator_db find db_translator at=10
 
 * Take the worst margins over every crossing of each loop
 * A loop may cross 0 dB more than once, and the last crossing can be the one
@@ -292,7 +319,7 @@ foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb
 end
 let frequency_hz = real(frequency)
 let points = length(frequency_hz)
-foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb hold1a hold1b hold2a hold2b
+foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb hold1a hold1b hold2a hold2b translator
   let loop_db = db_$loop
   let loop_ph = ph_$loop
   let index = 1
@@ -402,5 +429,8 @@ if gm_hold2b_db lt gm_vdsbuf_db
   let f180_vdsbuf_hz = f180_hold2b_hz
 end
 print fu_vdsbuf_hz pm_vdsbuf_deg loopgain_vdsbuf_db f180_vdsbuf_hz gm_vdsbuf_db
+
+* Report the translator loop
+print fu_translator_hz pm_translator_deg loopgain_translator_db f180_translator_hz gm_translator_db
 .endc
 .end
