@@ -50,9 +50,11 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Print the channel's operating point at one corner, outside CI
+# The bench probes devices by their schematic names, which the extracted
+# netlists of the drawn cells do not keep.
 LEVELS_CORNER ?= ss
 levels: all
-	signoff sim benches/levels.toml levels --corner $(LEVELS_CORNER)
+	signoff sim benches/levels.toml levels --corner $(LEVELS_CORNER) --schematic
 
 # Run unit tests
 test:
