@@ -60,6 +60,20 @@ Current balance at the fold
     summing nodes' vds, the replica carries 2 uA and the fixed output sink
     1.7 uA.
 
+Feedback buffer slewing at the chop edges
+    The gain grew with the output square of a sample's raw offset. With a
+    2.2 mV source in series with buffer_in's chopped input and no mismatch,
+    the gain rose from 100.36 to 102.39 at tt and from 98.96 to 106.5 at ss.
+    A 0.22 uA current between the summing nodes, which makes the same square
+    without moving buffer_in, raised it by 1.5%, so the square acts after
+    buffer_in. The feedback chopper steps each buffer_fb input by the whole
+    output at every edge, and with 1 uA in its second stage the pass gate
+    slewed (0.66 V to 1.64 V in 140 ns, with r2a overshooting to 1.03 V).
+    The second-stage loads now carry 2 uA (MFA and MFB W = 16 um, MDA and
+    MDB W = 4 um, each in two fingers). ``signoff sim benches/offset_gain.toml
+    offset_gain --samples 0 --at vos=0,2.2m`` on the extracted layouts gives
+    100.22 and 100.19 at tt, and 98.72 and 98.94 at ss.
+
 Feedback buffer sinks near triode
     The levels bench gave the buffer_fb sinks 16 mV of vds - vdsat at ss.
     The cascode bias resistor is now 200 kOhm, which leaves 45 mV at ss and
@@ -67,6 +81,17 @@ Feedback buffer sinks near triode
 
 Filter
 ------
+
+Filter gain following the amplifier's common mode
+    The channel gain was 106.0 at ff while cfia_tran gave about 101, because
+    the triode devices' transconductance moves with their gate voltage. The
+    first pair sat at the amplifier's output common mode, 0.35 V to 0.6 V
+    over the corners, and the second pair's common mode moved with out, so
+    the transfer curve also bent. A DDA translator (dda) now sets the first
+    pair's input to vref plus the amplifier's differential output, behind a
+    20 MOhm RC that averages the chop square, so both pairs sit near vref.
+    The transfer bench prints both one-sided gains, 99.87 and 99.58 at tt
+    and 101.24 and 100.71 at ff.
 
 Holding-amplifier cascodes in triode
     The levels bench showed the folding cascodes of the drain-holding
@@ -91,6 +116,20 @@ Operating point lost at ss on a bad model bin
     model bin has a negative pclm at ss. The diode is now two W = 1 um,
     L = 20 um devices in series, whose bin keeps pclm near 0.08, and those
     samples and the function bench at ss run.
+
+Start-up pull-up in a model bin with a negative pclm
+    The same model check stopped at the bias start-up pull-up (pfet_01v8,
+    W = 0.42 um, L = 20 um, pclm -0.001 at ss). The 1 um bin gives the same
+    fault at every L from 8 to 20 um. The pull-up is now three W = 0.8 um,
+    L = 20 um devices in series, which carry 0.30, 0.16 and 0.45 uA at tt,
+    ss and ff against 0.27, 0.16 and 0.42 uA before. The check then finds
+    no fatal model error at tt, ss or ff, nor at ss over seeds 1 to 9.
+
+Cutoff centred between the corners
+    filter_ac gave 1910, 1503 and 2397 Hz at tt, ss and ff, within 0.2% of
+    the lower limit at ss. RC in the bias cell is now 117.6 um long instead
+    of 115.1 um, which raises VC by 2.2% and gives 1948, 1532 and 2443 Hz
+    with 5 pF on out, 2.1% inside each limit, with peaking under 0.08 dB.
 
 Chop clock
 ----------
@@ -152,34 +191,166 @@ Finger counts that do not tile
 Open failures
 -------------
 
-These were met in the whole run of ``signoff run signoff/shrewchop.toml``
-and are not mended yet. Each stands in ``signoff/pending``. The filter
-offset at ss (25.47 mV) is covered under Filter above.
+These stand in ``signoff/pending`` and are not mended yet.
 
-Chop clock stops in the function bench
-    In the function bench at ss, out stays at vref for the whole 2.1 ms and
-    the channel gain reads 0.0004. A probe run of the same deck showed phi
-    stuck high from 40 us, so the sequencer never counts. clkgen and the
-    sequencer alone, from the same supply ramp at ss, release hold at 115 us
-    under the project's reltol of 1e-4 and never release it under the
-    function bench's 1e-3. The function bench at 1e-4 (run once outside CI)
-    then works at ss (gain 97.3, wake-up 846 us) and gives 106.1 at ff, but
-    at tt its output collapses near 1.95 ms (gain 63.9). The fault therefore
-    follows the simulator's steps rather than one corner. The retiming flops
-    of clkgen sample the divider on the same clock edge that moves it, and
-    that race is the first suspect. It is not mended yet, so the recorded
-    run stays the one at 1e-3.
+Gain centre against the buffers' settling
+    Without mismatch the amplifier gain is 98.94 at ss, 100.30 at tt and
+    101.35 at ff on the schematic. After each chop edge, buffer_in keeps
+    0.962, 0.976 and 0.985 of its demodulated R1 voltage and buffer_fb 0.979,
+    0.984 and 0.989 of its R2 voltage, and the two losses do not track, so
+    the effective R2/R1 is 100.65, 101.07 and 101.74 against the drawn
+    101.84. The settled values are within 0.3% of one at every corner, so
+    the loop gain at DC is not the cause. cfia_tran on the extracted layouts
+    over 10 samples gives means of 98.89, 100.36 and 101.52 with sigmas of
+    0.36 to 0.55. A larger Miller capacitor in buffer_fb narrows the spread
+    (2.3%, 1.6% and 0.85% from ss to ff for 0.16, 0.32 and 0.49 pF) but
+    raises the gain and brings back slewing, so faster buffers are the next
+    attempt.
 
-Amplifier outliers at ss
-    cfia_tran at ss has one sample with a gain of 79.5 and another with a
-    residual offset of -18.5 uV, while the other samples stay near the tt
-    figures. buffer_in has only about 3 dB of gain margin near 25 to 28 MHz
-    at ss, which is the first suspect.
+Residual offset of one sample
+    Sample 9 of cfia_tran gives -9.2 uV at tt and -10.3 uV at ss, with an
+    output square of about -190 mV, and sets both misses of the residual
+    offset row. Sample 8 gives about -3 uV with almost no square, so part of
+    the residual offset does not come from the square. The cause is not
+    isolated yet.
 
-Channel gain at ff
-    The function bench gives a channel gain of 106.0 at ff, while cfia_tran
-    gives 100.4 to 101.2 there, so about 5% comes from the filter or from the
-    output common mode, which sits 98 mV above vocm at ff.
+Feedback buffer sinks at a large square
+    The R2 ends carry the amplified raw offset as DC, so one end of a
+    sample with a large square sits near 0.26 V, where the cascoded sink runs
+    out of vds (70 mV on the cascode at tt with 3.5 mV injected, gain 99.0
+    against 100.3). Less raw offset or a sink that needs less headroom would
+    mend it.
+
+Corner crossings and modes
+--------------------------
+
+``make crossings`` runs, outside CI, each block's short benches at the four
+crossings that the specification's ranges allow beside the sign-off corners
+(ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and tt with the passives at
+their high and at their low corner), the channel benches there with one
+mismatch sample, and the channel's modes: the function bench at hold_cycles
+5 and 15 at ss, the channel at +-2 mV full scale with vref at 0.34 V and
+0.36 V at ss and ff, and a second wake-up (rewake bench: pd raised from 1.2
+to 1.4 ms). The runs below were made on the schematic with the drawn cells
+extracted, on the commit that each names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Run
+     - Corner
+     - Gain
+     - Wake-up
+     - Result
+   * - function, hold_cycles 5 (de723d8)
+     - ss
+     - 99.85
+     - 947 us
+     - met
+   * - function, hold_cycles 15 (de723d8)
+     - ss
+     - 99.68
+     - 926 us
+     - met. Before the sequencer's nets were loaded (5ccfd1f) the gain read
+       68.7, because the sequencer reset at 2.075 ms.
+   * - +-2 mV, vref 0.34 V (de723d8)
+     - ss
+     - 102.27
+     - 875 us
+     - met. On 5ccfd1f the output returned to vref twice, from the same
+       sequencer reset.
+   * - +-2 mV, vref 0.36 V (de723d8)
+     - ss
+     - 102.53
+     - 886 us
+     - met
+   * - +-2 mV, vref 0.34 V (5ccfd1f)
+     - ff
+     - 98.50
+     - 531 us
+     - met
+   * - +-2 mV, vref 0.36 V (5ccfd1f)
+     - ff
+     - 99.93
+     - 531 us
+     - met
+   * - rewake, second wake-up (5ccfd1f)
+     - tt
+     - 100.42 mV before, 100.25 mV after
+     - 664 us
+     - met
+   * - rewake, second wake-up (de723d8)
+     - ss
+     - 98.87 mV before, 98.80 mV after
+     - 863 us
+     - met. On 5ccfd1f the output returned to vref at 2.2 ms.
+   * - rewake, second wake-up (5ccfd1f)
+     - ff
+     - 100.94 mV before, 101.45 mV after
+     - 535 us
+     - met
+
+The full-scale gain at ss reads about 2.5% above the gain from +-1 mV at ss
+(99.5), with out near 0.56 V, close to the top of its window. It stays
+inside the function window, and its cause is not measured yet. The 0.5% gain and 5% wake-up agreement of
+the function bench between reltol 1e-3 and 1e-4 at tt, ss and ff is not
+recorded yet.
+
+The short block benches ran at the four crossings on 68384a0, the design
+as signed off here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - ss_hv
+     - ff_lv
+     - tt_rhigh
+     - tt_rlow
+   * - Noise at 100 kHz (nV/rtHz)
+     - 40.8
+     - 47.5
+     - 50.7
+     - 43.2
+   * - Filter -3 dB, 5 pF (Hz)
+     - 1363, missed
+     - 2400
+     - 1626
+     - 2391
+   * - Least phase margin, loop (deg)
+     - 59.5, buffer_in
+     - 51.0, buffer_in
+     - 60.7, buffer_in
+     - 48.7, buffer_in
+   * - Least gain margin, loop (dB)
+     - 11.5, buffer_in
+     - 11.8, buffer_in
+     - 12.4, buffer_in
+     - 11.3, cmfb
+   * - Bias start-up (us)
+     - 0.21
+     - 0.35
+     - 0.27
+     - 0.28
+   * - Chop edge error, duty, skew (ns)
+     - 0, 0.00, 0.01
+     - 0, 0.03, 0.03
+     - not finished
+     - not finished
+   * - Power-down current (uA)
+     - 0.003
+     - 0.090
+     - 0.004
+     - 0.004
+
+The filter's cutoff at ss and 1.98 V is 1363 Hz, under the 1500 Hz limit,
+while ss at 1.62 V gives 1532 Hz, so the cutoff falls as the supply rises.
+That crossing is now the row filter_f3db_slow_high_supply, which stands in
+``signoff/pending``. The transfer, clock at tt_rhigh and tt_rlow, cfia_tran
+and chain_tran runs at the crossings were stopped unfinished to free the
+machine for the sign-off run.
 
 Benches and build
 -----------------
@@ -189,10 +360,11 @@ Channel benches ran past the 30-minute limit
     operating point with pd high, where the amplifier's nodes float) had not
     finished after 30 minutes at tt, nor after 20 minutes with a print step
     of 100 ns instead of 20 ns. It now starts from zero on every node with a
-    supply ramp and pd high (``uic``), as the chip powers up, and runs at
-    reltol = 1e-3, which brings it to about 20 minutes at tt. The share of
-    each change was not measured apart. The powerdown bench starts the same
-    way.
+    supply ramp and pd high (``uic``), as the chip powers up. It first ran
+    at reltol = 1e-3, about 20 minutes at tt, and now runs at the project's
+    1e-4 with the KLU sparse solver, which took 970 s at tt on a loaded
+    machine against 1720 s without KLU. The share of each change was not
+    measured apart. The powerdown bench starts the same way.
 
 Trapezoidal ringing in long settling runs
     A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the
@@ -217,8 +389,11 @@ Operating point at ss, -40 C, 1.62 V
 runs the channel with +2 mV across the thermopile, pd and hold low and the
 clock stopped with phi low, and prints each level of the plan and the
 vds - vdsat margin of every device that must stay saturated. The table gives
-that run on the present design at ss, and for comparison at tt and ff
-(``LEVELS_CORNER=tt`` and ``ff``). The plan's levels are those of ss.
+that run at ss, and for comparison at tt and ff (``LEVELS_CORNER=tt`` and
+``ff``), before the translator was added. The rows of vocm, the buffer_fb
+sinks and VC give the run on the present design (``make levels`` with
+``--schematic``, since the probes name schematic devices). The plan's
+levels are those of ss.
 
 .. list-table::
    :header-rows: 1
@@ -266,12 +441,12 @@ that run on the present design at ss, and for comparison at tt and ff
      - 0.597, 0.395 V
      - 0.694, 0.490 V
      - yes
-   * - vocm, R2 centre tap
+   * - vocm, R2 centre tap - vocm
      - 0.40 V
-     - 0.404, 0.404 V
-     - 0.449, 0.496 V
-     - 0.494, 0.592 V
-     - no, the common mode sits 47 mV above vocm at tt and 98 mV at ff
+     - 0.436 V, -9.7 mV
+     - 0.485 V, +0.4 mV
+     - 0.533 V, +1.9 mV
+     - yes, vocm is now 0.27 vdd and the translator removes its effect on the filter
    * - output sinks, cascode
      - saturated
      - 110 mV, 106 mV
@@ -286,10 +461,10 @@ that run on the present design at ss, and for comparison at tt and ff
      - yes
    * - buffer_fb sinks
      - saturated
-     - 16 mV
-     - 22 mV
-     - 28 mV
-     - no, too thin
+     - 45.5 mV
+     - 66.3 mV
+     - 86.0 mV
+     - yes
    * - filter gates
      - 0.125 V to 0.575 V
      - 0.303 V to 0.556 V
@@ -310,10 +485,10 @@ that run on the present design at ss, and for comparison at tt and ff
      - yes
    * - VC
      - about 0.086 V
-     - 0.073 V
-     - 0.104 V
-     - 0.136 V
-     - no, 16% low at ss
+     - 0.087 V
+     - 0.124 V
+     - 0.163 V
+     - yes
    * - triode margin
      - above 30 mV
      - 329 mV or more
@@ -321,9 +496,6 @@ that run on the present design at ss, and for comparison at tt and ff
      - 919 mV or more
      - yes
 
-Three levels do not fit, and each stands in ``signoff/pending`` until it is
-mended: the output common mode drifts above vocm towards ff, the buffer_fb
-sinks keep too little vds - vdsat, and VC is 16% low at ss. The first run
-of this bench, before the amplifier changes above, found the amplifier
-latched at ff (outp and outn at 1.848 V, R1 ends near 0 V). The present
-design no longer latches there.
+Every level now fits. The first run of this bench, before the amplifier
+changes above, found the amplifier latched at ff (outp and outn at 1.848 V,
+R1 ends near 0 V). The present design no longer latches there.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the specification by reading alone, before any
-circuit was drawn, and again later from a second set of cases. Each row gives
-the case that failed on paper, its severity, the fix that the design carries
-and the sign-off row or recorded run that shows it fixed. No limit was eased
-for any of them.
+circuit was drawn, and again later from a second set of cases. The first
+transistor-level cut was then reviewed against its measured runs. Each row
+gives the failing case, its severity, the fix that the design carries and the
+sign-off row or recorded run that shows it fixed. No limit was eased for any
+of them.
 
 Plan review
 -----------
@@ -125,3 +126,74 @@ Second review
        pin table and allowed for in C2. filter_ac runs at 0 pF and 5 pF,
        chain_tran and function at 5 pF.
      - filter_f3db at both loads, wakeup and filter_ripple
+
+Review of the first cut
+-----------------------
+
+Each case was measured on the whole sign-off run of the first cut, at the
+corner that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The chop clock stopped in the function bench at ss under reltol 1e-3
+       (gain 0.0004), and its output collapsed near 1.95 ms at tt under
+       1e-4.
+     - Serious
+     - The divider keeps its states on 0.2 pF MIM nodes written by tristate
+       inverters, a mux picks the phases, and pd is sampled onto MIM nodes so
+       that the clock gate moves only while clk is low (Chop clock in the
+       design notes).
+     - chop_edges (clock bench: phase edges counted over a supply ramp and
+       two pd releases, error 0 at tt, ss and ff), chop_duty and chop_skew
+   * - 15
+     - The channel gain was 106.0 at ff, because the filter's first pair sat
+       at the amplifier's output common mode and its DC gain moved with that
+       level, and the second pair's common mode moved with out.
+     - Serious
+     - A DDA translator shifts the amplifier's output to vref ahead of the
+       first pair, behind a 20 MOhm RC that averages the chop square.
+     - gain_positive, gain_negative and gain_symmetry (transfer bench), and
+       function at every corner. filter_ac prints its DC gain at the
+       amplifier's own output common mode.
+   * - 16
+     - cfia_tran at ss had a sample with a gain of 79.5, and buffer_in kept
+       3 dB of gain margin.
+     - Serious
+     - The input buffer's in-phase mode, which a one-sided probe hid, now
+       has its own margin (pass current 5 uA, second stage 3 uA, Rz and Cc
+       resized), and the stability bench probes each buffer in both modes.
+     - input_buffer_gain_margin and the other gain-margin rows (stability
+       bench, at least 10 dB), and gain at ss
+   * - 17
+     - filter_offset was 25.47 mV at ss, from the holding loops' offset
+       times a sensitivity of about 14.
+     - Serious
+     - Wider fold cascodes and a 930 kOhm fold load halve the loops' own
+       offset.
+     - filter_offset over 8 samples at tt, ss and ff (chain_tran)
+   * - 18
+     - The levels bench showed the buffer_fb sinks 16 mV from triode at ss,
+       VC 16% under plan at ss, and the output common mode 47 to 98 mV
+       above vocm.
+     - Minor
+     - The buffer_fb cascode bias resistor is 200 kOhm, VC is recentred in
+       the bias cell, and the fold's current balance is mended with a
+       replica cascode.
+     - make levels at ss, tt and ff, recorded in the design notes
+   * - 19
+     - The noise and stability benches fed the amplifier from ideal 1 uA
+       sources and a 0.2 pF load, and filter_ac drove the filter from ideal
+       sources at a fixed 0.4 V.
+     - Serious
+     - Both benches take their currents from the bias cell and load the
+       amplifier with the filter's own input, and filter_ac drives the
+       filter from the amplifier.
+     - noise_density and every stability row at tt, ss and ff, filter_f3db
