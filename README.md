@@ -45,44 +45,55 @@ of a folded-cascode output stage. The design ports the amplifier and filter of
 
 ## Results
 
-The figures below come from the schematic (transistor level, with junction
-areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 °C)
-unless the row says otherwise. Each row names the bench that made it in the
-whole sign-off run. Rows over a mismatch run give the mean plus or minus
-three sigma, or the worst sample where every sample must hold.
-Rows that are not met yet stand in `signoff/pending` with their figures.
+The four drawn cells (chopper, buffer_in, buffer_fb and the R1/R2 array) are
+simulated from their Magic layouts, extracted with capacitance, and every
+other block from its schematic (transistor level, with junction areas and
+estimated wire loads). The figures come from one whole run of
+`signoff run signoff/shrewchop.toml` on commit 58f441f, except where a row
+names another run, at the typical corner (tt, 1.8 V, 27 °C) unless the row
+says otherwise. Rows over a mismatch run give the mean plus or minus three
+sigma, or the worst sample where every sample must hold. Rows marked
+"extracted" depend on the drawn cells. Rows that are not met yet stand in
+`signoff/pending` with their figures.
 
 | Row | Limit | Figure at tt | Bench | Status |
 |---|---|---|---|---|
-| Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz | noise | met at every corner |
-| Residual input offset, 10 samples | within ±10 µV | -5.1 to 5.6 µV | cfia_tran | met at tt and ff, not at ss |
-| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 98.3 to 101.6 | cfia_tran | met at tt and ff, not at ss |
-| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1973 Hz and 1961 Hz (peaking 0 dB and 0.09 dB) | filter_ac | met at every corner |
-| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.17 mV p-p | chain_tran | met at every corner |
-| Offset at out, 8 samples | within ±25 mV | -12.4 to 23.3 mV | chain_tran | met at tt and ff, not at ss |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 662 µs | function | met at tt and ff, not at ss |
-| Supply current | at most 200 µA at tt | 57.5 µA | function | met |
+| Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz (extracted) | noise | met at every corner |
+| Residual input offset, 10 samples | within ±10 µV | -7.5 to 4.4 µV (extracted) | cfia_tran | met at tt and ff, not at ss (-12.5 µV) |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 98.84 to 101.35 (extracted) | cfia_tran | met at tt, not at ss (97.15 to 100.33) or ff (98.81 to 103.54) |
+| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1949 Hz and 1948 Hz (peaking 0 dB and 0.06 dB) | filter_ac | met at every corner |
+| Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1362 Hz (ss, 1.98 V) | filter_ac | not met |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.012 mV p-p | chain_tran | met at every corner (0.029 mV at ff) |
+| Offset at out, 8 samples | within ±25 mV | -11.4 to 9.3 mV | chain_tran | met at every corner |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 647 µs | function | met at every corner (823 µs at ss) |
+| Supply current | at most 200 µA at tt | 73.9 µA | function | met |
 | Power-down current at 85 °C, ff | at most 1 µA | 0.17 µA (ff) | powerdown | met |
-| Channel gain after ready, typical corner | 96 to 104 | 100.2 | function | met |
-| Channel gain after ready, every corner | 96 to 104 | 100.2 | function | met at tt, not at ss or ff |
-| Phase margin, current-feedback loop | at least 45° | 74.6° | stability | met at every corner |
-| Phase margin, common-mode loop | at least 45° | 61.4° | stability | met at every corner |
-| Phase margin, input buffer loops | at least 45° | 89.1° | stability | met at every corner |
-| Phase margin, feedback buffer loops | at least 45° | 63.1° | stability | met at every corner |
-| Phase margin, filter holding loops | at least 45° | 61.3° | stability | met at every corner |
-| Bias start-up from pd release | at most 50 µs | 0.14 µs | startup | met at every corner |
-| Chop phase duty error, clk at 45% and 55% | at most 0.1 ns | 0.01 ns | clock | met at every corner |
-| Skew between phi and phib, clk at 45% and 55% | at most 0.1 ns | 0.02 ns | clock | met at every corner |
+| Channel gain after ready, every corner | 96 to 104 | 99.88 (extracted) | function | met at every corner (99.52 at ss, 101.32 at ff) |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 99.85 and 99.56, 0.28% apart (extracted) | transfer | met at every corner (101.23 and 100.68 at ff) |
+| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator) | at least 45° | 51.5° least, buffer_in at ff | stability | met at every corner |
+| Gain margin of every loop (project rows) | at least 10 dB | 11.6 dB least, buffer_in at ff | stability | met at every corner |
+| Bias start-up from pd release | at most 50 µs | 0.28 µs | startup | met at every corner |
+| Chop phase edges lost over a supply ramp and two pd releases (project row) | 0 | 0 | clock | met at every corner |
+| Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner |
+| Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.03 ns at ss) |
 | Model gain against the transistors | at most 1% | none | model | the model is not built yet |
 | Sequencer bench failures, reset unknowns | 0 | none | logic | the Icarus bench is not built yet |
 | Sequencer routing violations, setup and hold slack | 0, at least 0 ns | none | flow | the flow script is not built yet |
 | Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | none | drift | the bench is not built yet |
-| Residual input offset (stretch) | within ±3 µV | -5.1 to 5.6 µV | cfia_tran | not met |
+| Residual input offset (stretch) | within ±3 µV | -7.5 to 4.4 µV (extracted) | cfia_tran | not met |
 
-Every figure comes from one whole run, `signoff run signoff/shrewchop.toml`,
-whose per-corner values it leaves in `build/signoff/shrewchop/spec/values.csv`.
-The chop duty and skew rows are the project's own, added because the chop
-phases must not inherit the duty cycle of clk.
+Per-corner values are left in `build/signoff/shrewchop/spec/values.csv`.
+The project's own rows were added where a first cut passed the
+specification's rows while failing in a way that they could not see: the
+chop phases' duty and skew, the edge count, the one-sided gains, every
+loop's gain margin and the slow cutoff at the top of the supply range. Each
+drawn cell also has its own configuration (`signoff/chopper.toml`,
+`buffer_in.toml`, `buffer_fb.toml`, `rarray.toml`) with one row on that cell
+alone, and passes DRC and LVS there. A swapped feedback-modulator phase
+(`tests/faults/cfia_feedback_phase.patch`) and a misjoined chopper track
+(`tests/faults/chopper_bp_column.patch`) are planted in copies of the project
+by the sign-off's fault check, and are caught by the one-sided gain row and
+by LVS.
 
 ![Wake-up and step response](doc/function_tt.png)
 
@@ -117,26 +128,32 @@ python3 -m pip install -r requirements.txt
 | `make test` | Runs the unit tests of the measurement scripts (`python3 -m pytest -q tests`) |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make levels` | Prints the channel's operating point at ss, outside CI (`LEVELS_CORNER=tt` for another corner) |
+| `make crossings` | Runs the block benches at the four corner crossings, the function bench at hold_cycles 5 and 15, the channel at ±2 mV full scale with vref at both ends, and a second wake-up, outside CI |
+| `make layout` | Draws chopper, buffer_in, buffer_fb and the R1/R2 array in Magic from `layout/*.tcl` into `build/layout` |
 
 While you work on a block, `signoff sim signoff/shrewchop.toml BENCH --corner tt`
 runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the last CI run took 33 minutes in all (1991 s), of which the
-sign-off took 1978 s, above the 30-minute aim (an earlier run of the same
-benches took 29 minutes). The function bench sets that time, because it simulates 2.1 ms of the whole channel with the
-sequencer at each corner, about 20 minutes each.
+On 8 cores the CI run of commit 58f441f took about 65 minutes, above the
+30-minute aim, because it shared the machine with other simulation work for
+its first part. The function bench sets the time, because it simulates
+2.1 ms of the whole channel with the sequencer at each corner, about 20
+minutes each, and the planted circuit fault reruns the transfer bench at
+every corner.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells: chopper, buffer_in, buffer_fb, rarray, fcascode, cmfb, gm4 (gm4core and two vdsbuf), bias |
+| `xschem/` | Leaf cells: chopper, buffer_in, buffer_fb, rarray, fcascode, cmfb, gm4 (gm4core and two vdsbuf), dda, bias |
+| `layout/` | Magic scripts of the drawn cells, with their plots in `doc/layout_*.png` |
 | `spice/` | Hand-written levels: clkgen, cfia, filter, channel, shrewchop |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/` |
 | `python/shrewchop/` | Waveform measurements used by the post scripts |
-| `scripts/` | Sequencer synthesis, its conversion to a SPICE netlist, and the README's plot |
+| `scripts/` | Sequencer synthesis, its conversion to a SPICE netlist, and the plots |
+| `tests/` | Unit tests of the scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review and design notes |
