@@ -137,7 +137,7 @@ runs one bench at one corner.
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
 On 8 cores the CI run of commit 58f441f spent 3068 s on the spec group of
-the channel's sign-off alone, so CI took over 55 minutes, far above the
+the channel's sign-off alone, and CI took 3498 s (58 minutes), far above the
 30-minute aim (the run before the drawn cells were extracted took 33
 minutes). The function bench simulates 2.1 ms of the whole channel with the
 sequencer at each corner, about 20 minutes each, and the planted circuit
