@@ -12,14 +12,14 @@
 xreset pd vss vss vdd vdd reset_b sky130_fd_sc_hd__inv_1
 xsample pd clk vss vss vdd vdd run_sampled sky130_fd_sc_hd__einvp_1
 * 10 um x 10 um, about 0.2 pF: 20 ns with the keeper resistor
-xhold_sampled run_sampled vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xhold_sampled run_sampled vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xsense_sampled run_sampled vss vss vdd vdd run_sampled_n sky130_fd_sc_hd__inv_1
 xkeep_sampled run_sampled_n vss vss vdd vdd run_kept sky130_fd_sc_hd__inv_1
 * about 100 kOhm: weak enough for the tristate to overwrite
-xkeeper run_kept run_sampled vss sky130_fd_pr__res_high_po_0p35 L=98 mult=1 m=1
+xkeeper run_kept run_sampled vss sky130_fd_pr__res_high_po_0p35 L=98 mult=1
 xcopy run_sampled_n clk vss vss vdd vdd run sky130_fd_sc_hd__einvn_1
 * 10 um x 10 um: holds run through the high half of clk
-xhold_run run vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xhold_run run vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xgate clk run vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2_1
 
 * Divide by two
