@@ -36,7 +36,7 @@ build/layout/%.gds: layout/%.tcl
 # Synthesise the sequencer and netlist it for ngspice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-logic: build/logic/sequencer.spice
+logic: build/logic/sequencer.spice build/logic/sequencer.vvp
 
 build/logic/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build/logic
@@ -44,6 +44,13 @@ build/logic/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 
 build/logic/sequencer.spice: build/logic/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(CELL_SPICE) $@
+
+# Compile the netlist with the kit's cell models for the function bench
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/logic/sequencer.vvp: benches/sequencer_cosim.v build/logic/sequencer.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer_cosim -o $@ $^ \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 # Run sign-off on every configuration
 signoff: all

@@ -30,7 +30,18 @@ rref vref_src vref 100
 xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
 
+* Start the prefilter level
+* The operating point holds the choppers still, so the amplifier output and
+* the filter's 20 MOhm prefilter sit at the static offset times 100. Once the
+* chopping starts, the prefilter discharges through the amplifier output for
+* tens of us and shifts the zero reading, so it starts at the output's common
+* mode on both sides instead.
+.ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
+
 .save v(xdut.outp) v(xdut.outn)
+
+* The sparse solver gives the same figures about 1.4 times faster.
+.option klu
 
 .control
 set num_threads=1

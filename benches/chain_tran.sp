@@ -13,12 +13,12 @@ vcm cm 0 0.3
 rsp cm inp 40k
 rsn cm inn 40k
 
-* 200 kHz clock, pd low, hold released at 100 us
+* 200 kHz clock, pd low, hold released at 20 us
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 2.498u 5u)
 rclk clk_src clk 50
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vhold hold_src 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
+vhold hold_src 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
 rhold hold_src hold 1k
 vref vref_src 0 0.35
 rref vref_src vref 100
@@ -26,10 +26,21 @@ rref vref_src vref 100
 xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
 
+* Start the prefilter level
+* The operating point holds the choppers still, so the amplifier output and
+* the filter's 20 MOhm prefilter sit at the static offset times 100, which
+* then discharges into the filter for tens of us. Both sides start at the
+* output's common mode instead. The offset at 700 us is then within 0.1 mV
+* of its value at 900 us at tt, ss and ff.
+.ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
+
+* The sparse solver gives the same figures about 1.4 times faster.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 100n 900u
+tran 100n 700u
 wrdata chain_tran.txt v(out,vref)
 .endc
 .end

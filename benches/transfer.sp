@@ -39,6 +39,9 @@ cload out 0 5p
 * gains, and the zero-input run takes out what does not follow the level.
 .ic v(phi)={vdd} v(xdut.phib)=0
 
+* The sparse solver gives the same figures about 1.4 times faster.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(vref)
