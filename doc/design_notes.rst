@@ -79,6 +79,25 @@ Feedback buffer sinks near triode
     The cascode bias resistor is now 200 kOhm, which leaves 45 mV at ss and
     66 mV at tt.
 
+Residual offset read before the prefilter settled
+    cfia_tran at ss gave -12.5 uV as mean minus three sigma of 10 samples on
+    the extracted cells (58f441f), and in several samples the zero reading
+    was still falling (seed 7 at ss from -16.6 uV over 20 to 30 us to
+    -5.5 uV over 60 to 70 us). The operating point holds the choppers still,
+    so the amplifier output and the filter's 20 MOhm prefilter start at the
+    static offset times 100 (0.16 V differential in seed 9 at tt). Once the
+    chopping starts, the output averages to zero and the prefilter
+    discharges through the amplifier output with a time constant near
+    20 us, loading it by about 2% of that voltage. With the choppers held,
+    an AC run shows the same load as a step in the closed-loop gain from
+    102.1 at 100 Hz to 99.6 at 30 kHz, which is gone with the filter taken
+    off. cfia_tran and chain_tran now start both prefilter nodes at the
+    output's common mode (``.ic``), where the chopped channel settles.
+    cfia_tran at ss then gives -5.79 to 4.30 uV over the same 10 samples
+    (42ff42c). The same load leaves each +-1 mV reading about 0.1 to 0.3%
+    low, because the level still rises by about 0.1% every 10 us at the end
+    of its window.
+
 Filter
 ------
 
@@ -168,6 +187,35 @@ Sequencer reset inside one time step
     every sequencer net with 20 fF. The routed sequencer's extraction will
     replace these loads.
 
+Function bench at two tolerances
+    The function bench on 42ff42c, run once at the project's reltol = 1e-4
+    by ``signoff sim`` and once from a copy of each run folder at 1e-3,
+    agrees well within 0.5% in gain and 5% in wake-up at every corner.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Gain at 1e-4
+         - Gain at 1e-3
+         - Wake-up at 1e-4 (us)
+         - Wake-up at 1e-3 (us)
+       * - tt
+         - 99.876
+         - 99.864
+         - 647.1
+         - 647.5
+       * - ss
+         - 99.519
+         - 99.528
+         - 822.5
+         - 822.5
+       * - ff
+         - 101.327
+         - 101.307
+         - 526.5
+         - 526.1
+
 Layout
 ------
 
@@ -206,13 +254,6 @@ Gain centre against the buffers' settling
     (2.3%, 1.6% and 0.85% from ss to ff for 0.16, 0.32 and 0.49 pF) but
     raises the gain and brings back slewing, so faster buffers are the next
     attempt.
-
-Residual offset of one sample
-    Sample 9 of cfia_tran gives -9.2 uV at tt and -10.3 uV at ss, with an
-    output square of about -190 mV, and sets both misses of the residual
-    offset row. Sample 8 gives about -3 uV with almost no square, so part of
-    the residual offset does not come from the square. The cause is not
-    isolated yet.
 
 Feedback buffer sinks at a large square
     The R2 ends carry the amplified raw offset as DC, so one end of a
@@ -365,6 +406,34 @@ Channel benches ran past the 30-minute limit
     1e-4 with the KLU sparse solver, which took 970 s at tt on a loaded
     machine against 1720 s without KLU. The share of each change was not
     measured apart. The powerdown bench starts the same way.
+
+Sequencer cells as transistors in the function bench
+    With the 35 sequencer cells as transistors, the function bench took
+    about 1350 s a corner in CI (58f441f), and 96 s for its first 150 us
+    against 39 s with hold driven from a source. The sequencer's
+    synthesised netlist now runs in Icarus through ngspice's d_cosim, with
+    the kit's functional cell models, and drives hold and ready through
+    1 kOhm. XSPICE cut trtol from 7 to 1 once an A device was present, which
+    doubled the time points, so the bench sets xtrtol = 7. At tt the run
+    took 573 s (42ff42c). Gain and wake-up agree with the transistor cells
+    on 58f441f: 99.876, 99.519 and 101.327 against 99.876, 99.523 and
+    101.323, and 647.1, 822.5 and 526.5 us against 647.2, 822.5 and
+    526.4 us at tt, ss and ff. idd is 0.01 uA lower, the logic's own
+    current. The powerdown bench keeps the transistor cells, so the
+    top-level netlist still runs in CI.
+
+Drawn cells simulated finger by finger
+    The extracted netlists hold one device for each finger and dummy
+    (buffer_in has 116 devices against 29 in its schematic, buffer_fb 77
+    against 30), which made cfia_tran 43% slower at tt (91 s against 64 s
+    for one run on a loaded machine). CI on 58f441f took 3498 s, 3068 s of
+    them in the channel's benches: cfia_tran ran 30 runs of 150 to 230 s,
+    chain_tran 24 runs of 310 to 470 s, and signoff started the function
+    bench only once every cfia_tran and chain_tran run had started. The
+    channel benches now run on KLU (cfia_tran 83 s against 114 s for one
+    run at tt, with the same gain and offset to 0.01%), chain_tran releases
+    hold at 20 us and stops at 700 us, and the function bench co-simulates
+    the logic.
 
 Trapezoidal ringing in long settling runs
     A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the
