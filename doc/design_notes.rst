@@ -334,9 +334,7 @@ extracted, on the commit that each names.
 
 The full-scale gain at ss reads about 2.5% above the gain from +-1 mV at ss
 (99.5), with out near 0.56 V, close to the top of its window. It stays
-inside the function window, and its cause is not measured yet. The 0.5% gain and 5% wake-up agreement of
-the function bench between reltol 1e-3 and 1e-4 at tt, ss and ff is not
-recorded yet.
+inside the function window, and its cause is not measured yet.
 
 The short block benches ran at the four crossings on 68384a0, the design
 as signed off here:

@@ -110,10 +110,11 @@ open items are listed in `signoff/pending`.
 ## Setting up
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
-command), ngspice, xschem and Yosys (with read_slang built in), and the
-sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). CI also checks for Icarus
-Verilog, which the sequencer's testbench will use. Two commands install the
-rest:
+command), ngspice (with its XSPICE code models and the Icarus bridge
+`ivlng`), xschem, Yosys (with read_slang built in) and Icarus Verilog, and the
+sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). The function bench runs
+the sequencer's synthesised netlist in Icarus beside the transistors of the
+channel. Two commands install the rest:
 
 ```
 apt-get install -y make patch
@@ -124,7 +125,7 @@ python3 -m pip install -r requirements.txt
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf schematics into `build/xschem` and synthesises the sequencer onto sky130_fd_sc_hd into `build/logic` |
+| `make` | Netlists the leaf schematics into `build/xschem`, synthesises the sequencer onto sky130_fd_sc_hd into `build/logic` (as a SPICE netlist and as an Icarus image with the kit's cell models) and draws the core cells |
 | `make test` | Runs the unit tests of the measurement scripts (`python3 -m pytest -q tests`) |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make levels` | Prints the channel's operating point at ss, outside CI (`LEVELS_CORNER=tt` for another corner) |
