@@ -262,6 +262,16 @@ Feedback buffer sinks at a large square
     against 100.3). Less raw offset or a sink that needs less headroom would
     mend it.
 
+One-sided gains still settling at 300 us
+    The transfer bench's three runs each start from an operating point with
+    the choppers held, whose gain is about 2% above the chopped one, and the
+    filter has not settled by the end of the 300 us record. Read over the
+    last four chop periods before 200, 250 and 300 us on 58f441f, gain_pos
+    is 99.44, 99.58 and 99.85 at tt and 99.17, 100.36 and 101.23 at ff,
+    while the asymmetry moves by at most 0.3 points. The one-sided gains
+    therefore carry a settling error of up to about 1%, and the asymmetry
+    row is the firmer figure.
+
 Corner crossings and modes
 --------------------------
 
