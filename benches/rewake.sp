@@ -3,8 +3,6 @@
 .include spice/filter.sp
 .include spice/clkgen.sp
 .include spice/channel.sp
-.include build/logic/sequencer.spice
-.include spice/shrewchop.sp
 
 * supplies, ramped in 5 us with pd high
 * The run starts from zero on every node with the supply ramp, as the chip
@@ -44,12 +42,23 @@ vhc3 hc3_node 0 pwl(0 0 5u {vdd*hc3_level})
 vref vref_src 0 {vref_level}
 rref vref_src vref 100
 
-xdut inp inn clk pd hc0 hc1 hc2 hc3 vref out ready vdd vss shrewchop
+xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
+
+* sequencer, its synthesised netlist run by Icarus as in the function bench
+alogic_in [phi pd hc0 hc1 hc2 hc3] [phi_d pd_d hc0_d hc1_d hc2_d hc3_d] logic_in
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+alogic [phi_d pd_d hc0_d hc1_d hc2_d hc3_d] [hold_d ready_d] sequencer_logic
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"]
+alogic_out [hold_d ready_d] [hold_drive ready_drive] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+rhold hold_drive hold 1k
+rready ready_drive ready 1k
 cready ready 0 10f
 
-* The sparse solver runs the channel with its logic about 1.5 times faster.
-.option klu
+* The sparse solver runs the channel about 1.4 times faster, and xtrtol
+* keeps the step control that XSPICE would cut to trtol = 1.
+.option klu xtrtol=7
 
 .control
 set num_threads=1
