@@ -113,7 +113,9 @@ let gm2_db_v = (v(xdut.xfilter.xgm2.db))[last]
 print gm2_db_v
 let vcref_v = (v(xdut.vcref))[last]
 print vcref_v
-let vc_v = (v(vdd) - v(xdut.vcref))[last]
+let vtr_v = (v(xdut.xfilter.vtr))[last]
+print vtr_v
+let vc_v = (v(xdut.xfilter.vtr) - v(xdut.vcref))[last]
 print vc_v
 
 * Chop phase

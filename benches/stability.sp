@@ -61,8 +61,8 @@ icmp 0 sensecm dc 0 ac 0
 * Filter with both gm4 wired from their pieces
 * gm4_open is gm4 with each holding amplifier's output (ha, hb) brought out apart from
 * its pass gate (ga, gb), so a probe can sit between them.
-.subckt gm4_open v1 v2 v3 v4 out vcref ibias vdd vss ha ga hb gb
-xcore v1 v2 v3 v4 out vcref ibias da db ga gb vbc vcm vdd vss gm4core
+.subckt gm4_open v1 v2 v3 v4 out vcref ibias vdd vss vtr ha ga hb gb
+xcore v1 v2 v3 v4 out vcref ibias da db ga gb vbc vcm vtr vdd vss gm4core
 xha vcref da ha ibias vbc vcm vdd vss vdsbuf
 xhb vcref db hb ibias vbc vcm vdd vss vdsbuf
 .ends gm4_open
@@ -81,8 +81,13 @@ xcfd fnp fnn sky130_fd_pr__cap_mim_m3_1 W=12.65 L=12.65
 xcfp fnp 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 xcfn fnn 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 xshift fp fvref fnn fnp fy ib_gm1 vdd 0 dda
-xgm1 fp fout vdd vdd fa vcref ib_gm1 vdd 0 ha1 ga1 hb1 gb1 gm4_open
-xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 ha2 ga2 hb2 gb2 gm4_open
+xfrn frx ib_gm1 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xfrr frx fvref fvtr fvtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfrs fvtr frx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfcr fvtr 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xfrc vcref fvtr 0 sky130_fd_pr__res_high_po_0p35 L=118.4
+xgm1 fp fout vdd vdd fa vcref ib_gm1 vdd 0 fvtr ha1 ga1 hb1 gb1 gm4_open
+xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 fvtr ha2 ga2 hb2 gb2 gm4_open
 xc1a fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xc1b fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 xc1c fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -20,11 +20,18 @@ xcfn nn vss sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF, common-mode part 
 * share one common mode and the gain no longer follows the amplifier's.
 xshift p vref nn np p ib_gm1 vdd vss dda
 
+* triode source rail
+xrn rx ib_gm1 vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcr vtr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=118.4
+
 * integrator and follower
 * The second pair of the integrator is gated off, which halves the current
 * that the holding loops and the output mirror must match.
-xgm1 p out vdd vdd a vcref ib_gm1 vdd vss gm4
-xgm2 a out a out out vcref ib_gm2 vdd vss gm4
+xgm1 p out vdd vdd a vcref ib_gm1 vdd vss vtr gm4
+xgm2 a out a out out vcref ib_gm2 vdd vss vtr gm4
 
 * C1 at node a, 29.9 pF beside 1.2 pF of gm4 gates
 xc1a a vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF unit

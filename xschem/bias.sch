@@ -126,16 +126,7 @@ C {devices/lab_pin.sym} 20 390 0 1 {name=l23 lab=vcref}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l24 lab=vgn}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l26 lab=vss}
-T {copies the core current} 60 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 420 0 0 {name=RC
-L=117.6
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 360 390 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 360 450 0 1 {name=l28 lab=vcref}
-C {devices/lab_pin.sym} 340 420 0 0 {name=l29 lab=vss}
-T {VC = I RC, 1.2 units of R1, centres the cutoff at 1.95 kHz} 420 460 0 0 0.2 0.2 {}
+T {copies the core current, the VC reference current that the filter's RC draws} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 420 0 0 {name=MO1
 L=10
 W=3
@@ -290,7 +281,7 @@ C {devices/lab_pin.sym} 1100 640 0 1 {name=l61 lab=vdd}
 T {weak pull-up} 1140 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 640 0 0 {name=MS3
 L=1
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,7 +297,7 @@ C {devices/lab_pin.sym} 1460 610 0 1 {name=l62 lab=st}
 C {devices/lab_pin.sym} 1420 640 0 0 {name=l63 lab=vgn}
 C {devices/lab_pin.sym} 1460 670 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1460 640 0 1 {name=l65 lab=vss}
-T {outruns the pull-up once running} 1500 680 0 0 0.2 0.2 {}
+T {outruns the pull-up once running, 4x its 0.42 uA at ss and 1.98 V} 1500 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MS4
 L=1
 W=1

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=vcref}
 C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -400 -210 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -400 -270 0 0 {name=p10 lab=vtr}
 C {gm4core.sym} 0 0 0 0 {name=XCORE}
 C {devices/lab_pin.sym} -100 -140 0 0 {name=lc0 lab=v1}
 C {devices/lab_pin.sym} -100 -120 0 0 {name=lc1 lab=v2}
@@ -27,6 +28,7 @@ C {devices/lab_pin.sym} -100 40 0 0 {name=lc9 lab=ga}
 C {devices/lab_pin.sym} -100 60 0 0 {name=lc10 lab=gb}
 C {devices/lab_pin.sym} -100 80 0 0 {name=lc11 lab=vbc}
 C {devices/lab_pin.sym} -100 100 0 0 {name=lc12 lab=vcm}
+C {devices/lab_pin.sym} -100 120 0 0 {name=lc13 lab=vtr}
 C {devices/lab_pin.sym} 0 -180 0 1 {name=lcvdd lab=vdd}
 C {devices/lab_pin.sym} 0 180 0 1 {name=lcvss lab=vss}
 T {triode pairs, pass devices and mirror} -60 200 0 0 0.2 0.2 {}

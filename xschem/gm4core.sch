@@ -19,6 +19,7 @@ C {devices/ipin.sym} -400 -330 0 0 {name=p12 lab=ga}
 C {devices/ipin.sym} -400 -360 0 0 {name=p13 lab=gb}
 C {devices/opin.sym} -400 -390 0 0 {name=p14 lab=vbc}
 C {devices/opin.sym} -400 -420 0 0 {name=p15 lab=vcm}
+C {devices/iopin.sym} -400 -450 0 0 {name=p16 lab=vtr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MT1A
 L=20
 W=1
@@ -35,8 +36,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 230 0 1 {name=l1 lab=t1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 lab=v1}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l3 lab=vtr}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l4 lab=vtr}
 T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=MT1B
 L=20
@@ -55,7 +56,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 230 0 1 {name=l5 lab=da}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l6 lab=v1}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l7 lab=t1}
-C {devices/lab_pin.sym} 380 200 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 380 200 0 1 {name=l8 lab=vtr}
 T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 420 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=MT3A
 L=20
@@ -73,8 +74,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 740 230 0 1 {name=l9 lab=t3}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l10 lab=v3}
-C {devices/lab_pin.sym} 740 170 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 740 170 0 1 {name=l11 lab=vtr}
+C {devices/lab_pin.sym} 740 200 0 1 {name=l12 lab=vtr}
 T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 780 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 200 0 0 {name=MT3B
 L=20
@@ -93,7 +94,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l13 lab=da}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l14 lab=v3}
 C {devices/lab_pin.sym} 1100 170 0 1 {name=l15 lab=t3}
-C {devices/lab_pin.sym} 1100 200 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 1100 200 0 1 {name=l16 lab=vtr}
 T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 1140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=MT2A
 L=20
@@ -111,8 +112,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1460 230 0 1 {name=l17 lab=t2}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l18 lab=v2}
-C {devices/lab_pin.sym} 1460 170 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 1460 200 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l19 lab=vtr}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l20 lab=vtr}
 T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 1500 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MT2B
 L=20
@@ -131,7 +132,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l21 lab=db}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 lab=v2}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l23 lab=t2}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l24 lab=vtr}
 T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 1860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 420 0 0 {name=MT4A
 L=20
@@ -149,8 +150,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 450 0 1 {name=l25 lab=t4}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l26 lab=v4}
-C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l27 lab=vtr}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l28 lab=vtr}
 T {triode, upper half of L = 40, 252 nS per pair at VC = 0.12 V} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 420 0 0 {name=MT4B
 L=20
@@ -169,7 +170,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 450 0 1 {name=l29 lab=db}
 C {devices/lab_pin.sym} 340 420 0 0 {name=l30 lab=v4}
 C {devices/lab_pin.sym} 380 390 0 1 {name=l31 lab=t4}
-C {devices/lab_pin.sym} 380 420 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 380 420 0 1 {name=l32 lab=vtr}
 T {triode, lower half of L = 40, 252 nS per pair at VC = 0.12 V} 420 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 420 0 0 {name=MPA
 L=8

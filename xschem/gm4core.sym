@@ -24,6 +24,7 @@ L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
 L 4 -100 100 -80 100 {}
+L 4 -100 120 -80 120 {}
 L 4 0 -180 0 -160 {}
 L 4 0 160 0 180 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=v1 dir=in}
@@ -39,6 +40,7 @@ B 5 -102.5 37.5 -97.5 42.5 {name=ga dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=gb dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=vbc dir=out}
 B 5 -102.5 97.5 -97.5 102.5 {name=vcm dir=out}
+B 5 -102.5 117.5 -97.5 122.5 {name=vtr dir=inout}
 B 5 -2.5 -182.5 2.5 -177.5 {name=vdd dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=vss dir=inout}
 T {v1} -75 -146 0 0 0.15 0.15 {}
@@ -54,6 +56,7 @@ T {ga} -75 34 0 0 0.15 0.15 {}
 T {gb} -75 54 0 0 0.15 0.15 {}
 T {vbc} -75 74 0 0 0.15 0.15 {}
 T {vcm} -75 94 0 0 0.15 0.15 {}
+T {vtr} -75 114 0 0 0.15 0.15 {}
 T {vdd} 5 -155 0 0 0.15 0.15 {}
 T {vss} 5 145 0 0 0.15 0.15 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
