@@ -83,8 +83,9 @@ xcfn fnn 0 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 xshift fp fvref fnn fnp fy ib_gm1 vdd 0 dda
 xfrn frx ib_gm1 0 0 sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xfrr frx fvref fvtr fvtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfrs fvtr frx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfrs fvtr frg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfcr fvtr 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xfcc frx fvtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32
 xfrc vcref fvtr 0 sky130_fd_pr__res_high_po_0p35 L=118.4
 xgm1 fp fout vdd vdd fa vcref ib_gm1 vdd 0 fvtr ha1 ga1 hb1 gb1 gm4_open
 xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 fvtr ha2 ga2 hb2 gb2 gm4_open
@@ -113,9 +114,12 @@ cfload fout 0 5p
 * Start the operating point search with the filter at the reference
 .nodeset v(fp)=0.35 v(fa)=0.35 v(fout)=0.35
 
-* Probes: translator, then drain holding loops a and b of gm4 number 1 and 2
+* Probes: translator, source rail, then drain holding loops a and b of gm4 number 1 and 2
+* The rail probe sits between the replica's drain frx and the pass gate frg.
 vpt fp fy dc 0 ac 0
 ipt 0 fp dc 0 ac 0
+vpr frg frx dc 0 ac 0
+ipr 0 frg dc 0 ac 0
 vp1a ga1 ha1 dc 0 ac 0
 ip1a 0 ga1 dc 0 ac 0
 vp1b gb1 hb1 dc 0 ac 0
@@ -277,6 +281,14 @@ alter @vpt[acmag]=0
 alter @ipt[acmag]=1
 ac dec 20 10 1g
 
+* Sweep the source rail loop
+alter @ipt[acmag]=0
+alter @vpr[acmag]=1
+ac dec 20 10 1g
+alter @vpr[acmag]=0
+alter @ipr[acmag]=1
+ac dec 20 10 1g
+
 * Combine the holding-loop injections
 let tv = -ac13.v(ha1)/ac13.v(ga1)
 let ti = ac14.i(vp1a)/(1 - ac14.i(vp1a))
@@ -293,9 +305,12 @@ let t_hold2b = (tv*ti - 1)/(tv + ti + 2)
 let tv = -ac21.v(fy)/ac21.v(fp)
 let ti = ac22.i(vpt)/(1 - ac22.i(vpt))
 let t_translator = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac23.v(frx)/ac23.v(frg)
+let ti = ac24.i(vpr)/(1 - ac24.i(vpr))
+let t_rail = (tv*ti - 1)/(tv + ti + 2)
 
-* Gain and phase of each holding loop
-setplot ac22
+* Gain and phase of each holding loop, the translator and the rail
+setplot ac24
 let db_hold1a = db(t_hold1a)
 let ph_hold1a = 180 + 180/pi*cph(t_hold1a)
 let db_hold1b = db(t_hold1b)
@@ -306,11 +321,14 @@ let db_hold2b = db(t_hold2b)
 let ph_hold2b = 180 + 180/pi*cph(t_hold2b)
 let db_translator = db(t_translator)
 let ph_translator = 180 + 180/pi*cph(t_translator)
+let db_rail = db(t_rail)
+let ph_rail = 180 + 180/pi*cph(t_rail)
 meas ac loopgain_hold1a_db find db_hold1a at=10
 meas ac loopgain_hold1b_db find db_hold1b at=10
 meas ac loopgain_hold2a_db find db_hold2a at=10
 meas ac loopgain_hold2b_db find db_hold2b at=10
 meas ac loopgain_translator_db find db_translator at=10
+meas ac loopgain_rail_db find db_rail at=10
 
 * Take the worst margins over every crossing of each loop
 * A loop may cross 0 dB more than once, and the last crossing can be the one
@@ -324,7 +342,7 @@ foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb
 end
 let frequency_hz = real(frequency)
 let points = length(frequency_hz)
-foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb hold1a hold1b hold2a hold2b translator
+foreach loop buffer_in_dm buffer_in_cm buffer_fb_dm buffer_fb_cm cfia cmfb hold1a hold1b hold2a hold2b translator rail
   let loop_db = db_$loop
   let loop_ph = ph_$loop
   let index = 1
@@ -437,5 +455,8 @@ print fu_vdsbuf_hz pm_vdsbuf_deg loopgain_vdsbuf_db f180_vdsbuf_hz gm_vdsbuf_db
 
 * Report the translator loop
 print fu_translator_hz pm_translator_deg loopgain_translator_db f180_translator_hz gm_translator_db
+
+* Report the source rail loop
+print fu_rail_hz pm_rail_deg loopgain_rail_db f180_rail_hz gm_rail_db
 .endc
 .end

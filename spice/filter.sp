@@ -30,6 +30,7 @@ xrn rx ib_gm1 vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18
 xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one triode device, |vgs| 1.20 to 1.26 V
 xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pass, keeps rx low so the replica stays saturated
 xcr vtr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF rail decoupling
+xcc rx vtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 $ 0.6 pF Miller, splits the rx and vtr poles
 xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=118.4 $ VC = I RC, centres the cutoff between ss at 1.62 V and ff at 1.98 V
 
 * integrator and follower
