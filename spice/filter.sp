@@ -24,8 +24,10 @@ xshift p vref nn np p ib_gm1 vdd vss dda
 * The triode pairs lose gm per volt of VC as their |vgs| grows, so their
 * sources and wells sit on vtr, which a flipped voltage follower holds at vref
 * plus the |vgs| of one triode device carrying a fixed share of the bias
-* current. VC is referred to vtr through RC. At ss and 1.62 V the rail is in
-* dropout, where the pairs see what they saw from vdd.
+* current. VC is referred to vtr through RC. At 1.62 V the rail is in
+* dropout at ss and ff, where the pairs see what they saw from vdd.
+* The rx and vtr poles both lie near 250 kHz under about 54 dB of loop gain,
+* and without xcc the rail oscillated at 4.3 MHz and put 1.4 mV of ripple on out.
 xrn rx ib_gm1 vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ replica current, long against the swing of rx
 xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one triode device, |vgs| 1.20 to 1.26 V
 xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pass, keeps rx low so the replica stays saturated
