@@ -150,6 +150,43 @@ Cutoff centred between the corners
     of 115.1 um, which raises VC by 2.2% and gives 1948, 1532 and 2443 Hz
     with 5 pF on out, 2.1% inside each limit, with peaking under 0.08 dB.
 
+Cutoff falling with the supply
+    filter_ac at ss gave 1534 Hz at 1.62 V and 1361.5 Hz at 1.98 V, and ff
+    at 85 C and 1.8 V gave 2545 Hz, over the limit at a point inside the
+    specification's ranges that no sign-off corner reached. The triode
+    pairs' sources sat at vdd and their gates near vref, so |vgs| followed
+    vdd. In a lone stack at ss, gm per volt of VC fell 14% from 1.27 V to
+    1.63 V of |vgs| through mobility degradation, which the beta multiplier
+    does not see. At ss above 1.9 V the start-up pull-up also outran MS3 and
+    fed the core, raising VC by 14% and every bias current by about 12%.
+    The triode sources and wells now sit on a rail (vtr) held by a flipped
+    voltage follower at vref plus the |vgs| of one replica device at a fixed
+    share of the bias current, RC is referred to that rail, and MS3 is four
+    times wider. filter_ac then gives 1507.5, 1535.2 and 1562.0 Hz at ss for
+    1.62, 1.8 and 1.98 V, 1901 Hz at tt, and 2357.4, 2435.8 and 2480.2 Hz at
+    ff (5502efc). The passives' corners alone spread the cutoff from 0.81 to
+    1.28 times its typical value, so the margins at ss and 1.62 V (0.5%) and
+    at ff and 1.98 V (0.8%) cannot both grow by centring.
+
+Source rail loop oscillating
+    chain_tran at tt gave 1.35 mV p-p of chop ripple at out with no
+    mismatch, against 0.012 mV before the source rail. In the same deck vtr
+    oscillated at 4.3 MHz with 112 mV p-p, which also raised vtr by 14 mV.
+    Opened between the replica's drain and the pass gate, the rail loop had
+    54 dB of gain, two poles near 250 kHz, and -19 degrees and -7 dB of
+    margin at tt. A 0.6 pF Miller capacitor from the replica's drain to vtr
+    splits the poles. The stability bench now probes the rail and gives at
+    least 89.7 degrees and 54.2 dB at tt, ss, ff, ss_hv, tt_rhigh and
+    tt_rlow, and chain_tran gives at most 0.0084 mV p-p over 8 samples at
+    tt and ss (9f5ad71).
+
+Bias core supply dependence
+    VC still rises 3.4% at ss and 1.9% at ff from 1.62 V to 1.98 V, mostly
+    through the vds of MN1. Low-threshold cascodes on MN1, MN2 and MN3 cut
+    this to 1.0% and 0.3%, but widened the ff-to-ss cutoff ratio at 1.8 V
+    from 1.587 to 1.617 and lowered the amplifier's bias currents by 2%, so
+    they were not kept.
+
 Chop clock
 ----------
 
@@ -261,6 +298,16 @@ Feedback buffer sinks at a large square
     out of vds (70 mV on the cascode at tt with 3.5 mV injected, gain 99.0
     against 100.3). Less raw offset or a sink that needs less headroom would
     mend it.
+
+Source rail in dropout at 1.62 V
+    At ff, 85 C and 1.62 V the rail sits 58 mV under vdd, the pass device is
+    in triode and the rail loop's gain is -11 dB, so the stability bench
+    finds no crossing and fails there. The cutoff at ff rises 3.3% from
+    1.62 V to 1.8 V, partly because the pairs' |vgs| falls in dropout. A
+    replica of W = 2 um leaves 0.22 V to 0.27 V of headroom at 1.62 V and
+    narrows the ss-to-ff cutoff ratio from 1.645 to 1.578, but needs RC
+    about 13.5% longer and leaves about 30 mV of triode margin at ff at the
+    top of the window. It is not made yet.
 
 One-sided gains still settling at 300 us
     The transfer bench's three runs each start from an operating point with
