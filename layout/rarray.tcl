@@ -24,11 +24,11 @@ snap internal
 
 # Unit order
 # ABBA five times keeps the R1 (A) and R2 (B) centroids together, with a
-# dummy (D) at each end. R2 units are longer by the gain trim, so every bar
-# is centred on y = 0.
+# dummy (D) at each end. R2 units differ in length by the gain trim, so
+# every bar is centred on y = 0.
 set order [concat D [lrepeat 5 A B B A] D]
 set length(A) 88.83
-set length(B) 90.46
+set length(B) 87.26
 set length(D) 88.83
 set pitch 0.83
 set head 2.16
@@ -55,8 +55,9 @@ foreach kind $order {
 set last [expr {[llength $order] - 1}]
 set xend [expr {$last * $pitch}]
 
-# Strap heights above and below the bars
-set strap [expr {$length(B) / 2.0 + $head - 0.3}]
+# Strap heights above and below the bars, clear of the longer units' heads
+set longest [expr {max($length(A), $length(B))}]
+set strap [expr {$longest / 2.0 + $head - 0.3}]
 set bus [expr {$strap + 1.8}]
 set ring [expr {$bus + 1.2}]
 
@@ -85,15 +86,21 @@ foreach kind $order {
     if {$kind eq "B"} { lappend units [expr {$index * $pitch}] }
     incr index
 }
+# Join each unit head to its strap, which sits above the longer units
+set reach [expr {$length(B) / 2.0}]
 foreach {xa xb} [lrange $units 1 end-1] {
     rect metal2 [expr {$xa - 0.13}] [expr {$strap - 0.15}] [expr {$xb + 0.13}] [expr {$strap + 0.15}]
-    via $xa $strap
-    via $xb $strap
+    foreach x [list $xa $xb] {
+        rect metal1 [expr {$x - 0.125}] $reach [expr {$x + 0.125}] $strap
+        via $x $strap
+    }
 }
 foreach {xa xb} $units {
     rect metal2 [expr {$xa - 0.13}] [expr {-$strap - 0.15}] [expr {$xb + 0.13}] [expr {-$strap + 0.15}]
-    via $xa [expr {-$strap}]
-    via $xb [expr {-$strap}]
+    foreach x [list $xa $xb] {
+        rect metal1 [expr {$x - 0.125}] [expr {-$strap}] [expr {$x + 0.125}] [expr {-$reach}]
+        via $x [expr {-$strap}]
+    }
 }
 
 # Substrate ring, tied to both dummies

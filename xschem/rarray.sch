@@ -102,95 +102,95 @@ C {devices/lab_pin.sym} 1160 450 0 0 {name=l29 sig_type=std_logic lab=r1b}
 C {devices/lab_pin.sym} 1140 420 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {100 kOhm unit, ten in parallel for R1} 1190 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 420 0 0 {name=R2_0
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 390 0 0 {name=l31 sig_type=std_logic lab=r2a}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l32 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1460 420 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 1510 460 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 1510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 420 0 0 {name=R2_1
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 390 0 0 {name=l34 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1800 450 0 0 {name=l35 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 1830 460 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 1830 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 640 0 0 {name=R2_2
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 610 0 0 {name=l37 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l38 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 230 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 230 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 640 0 0 {name=R2_3
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 610 0 0 {name=l40 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l41 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 550 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 550 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 640 0 0 {name=R2_4
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 610 0 0 {name=l43 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 840 670 0 0 {name=l44 sig_type=std_logic lab=r2c}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 870 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 870 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1160 640 0 0 {name=R2_5
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1160 610 0 0 {name=l46 sig_type=std_logic lab=r2c}
 C {devices/lab_pin.sym} 1160 670 0 0 {name=l47 sig_type=std_logic lab=t6}
 C {devices/lab_pin.sym} 1140 640 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 1190 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 1190 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1480 640 0 0 {name=R2_6
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 610 0 0 {name=l49 sig_type=std_logic lab=t6}
 C {devices/lab_pin.sym} 1480 670 0 0 {name=l50 sig_type=std_logic lab=t7}
 C {devices/lab_pin.sym} 1460 640 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 1510 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 1510 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 640 0 0 {name=R2_7
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 610 0 0 {name=l52 sig_type=std_logic lab=t7}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l53 sig_type=std_logic lab=t8}
 C {devices/lab_pin.sym} 1780 640 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 1830 680 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 1830 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 860 0 0 {name=R2_8
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l55 sig_type=std_logic lab=t8}
 C {devices/lab_pin.sym} 200 890 0 0 {name=l56 sig_type=std_logic lab=t9}
 C {devices/lab_pin.sym} 180 860 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 230 900 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 230 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 860 0 0 {name=R2_9
-L=90.46
+L=87.26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l58 sig_type=std_logic lab=t9}
 C {devices/lab_pin.sym} 520 890 0 0 {name=l59 sig_type=std_logic lab=r2b}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {R2 unit, 1.8% longer to centre the gain} 550 900 0 0 0.2 0.2 {}
+T {R2 unit, 1.8% shorter to centre the gain against the chop-edge losses} 550 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 860 0 0 {name=RD0
 L=88.83
 model=res_high_po_0p35
