@@ -20,16 +20,16 @@ rxp sum xp 20k
 rxn sum xn 20k
 
 * R2 as in the array, ten 100 kOhm units in series with the centre tap after five
-xr2_1 ra r2_1 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_5 r2_4 r2c vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_6 r2c r2_6 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
-xr2_10 r2_9 rb vss sky130_fd_pr__res_high_po_0p35 l=90.46 mult=1
+xr2_1 ra r2_1 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_5 r2_4 r2c vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_6 r2c r2_6 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
+xr2_10 r2_9 rb vss sky130_fd_pr__res_high_po_0p35 l=87.26 mult=1
 
 * Feedback inputs tied to the R2 ends, as in the amplifier
 xdut inp inn ra rb ra rb xp xn ibias vdd vss buffer_fb

@@ -120,13 +120,18 @@ snap internal
 # The b half mirrors the a half about x = 0, except the input pairs and
 # their loads, whose b pair is the a pair shifted. A linear gradient then
 # moves both followers' offsets alike, and it cancels in their difference.
-set edge 26.3
-set vssrails {0.25 19.1 28.5 39.5}
+# The rows above the Miller capacitors are placed from the top rail.
+set edge 27.6
+set capside 15.65
+set capbottom 29.9
+set captop [expr {$capbottom + $capside}]
+set yrail [expr {$captop + 0.6}]
+set vssrails [list 0.25 19.1 28.5 $yrail]
 foreach y $vssrails {
     rail psubdiff psubdiffcont [expr {-$edge}] $edge $y
 }
 foreach x [list [expr {-$edge + 0.15}] [expr {$edge - 0.15}]] {
-    rect metal1 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 39.75
+    rect metal1 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] [expr {$yrail + 0.25}]
 }
 
 # Sink and bias block, L = 8 um fingers of W = 1 um with a common gate
@@ -312,17 +317,20 @@ track $barY(4) -0.6 -23.2
 via -23.2 $barY(4)
 trunk -0.6 13.6 $barY(4)
 
-# Miller capacitors, 9 um by 9 um, top plate gatea on metal4
+# Miller capacitors, 15.65 um square, top plate gatea on metal4
+# The inner edges stay 1.5 um from the pbias trunk, because capm.11 asks
+# 1.34 um from the capacitor to unrelated metal3.
+set ymid [expr {($capbottom + $captop) / 2.0}]
 foreach side {a b} sign {-1 1} {
-    set x1 [expr {min(8.5 * $sign, 17.5 * $sign)}]
-    set x2 [expr {max(8.5 * $sign, 17.5 * $sign)}]
-    rect metal3 [expr {$x1 - 0.14}] 29.76 [expr {$x2 + 0.14}] 39.04
-    rect mimcap $x1 29.9 $x2 38.9
-    rect mimcapcontact [expr {$x1 + 0.2}] 30.1 [expr {$x2 - 0.2}] 38.7
-    rect metal4 [expr {$x1 + 0.15}] 30.05 [expr {$x2 - 0.15}] 38.75
+    set x1 [expr {min(4.3 * $sign, (4.3 + $capside) * $sign)}]
+    set x2 [expr {max(4.3 * $sign, (4.3 + $capside) * $sign)}]
+    rect metal3 [expr {$x1 - 0.14}] [expr {$capbottom - 0.14}] [expr {$x2 + 0.14}] [expr {$captop + 0.14}]
+    rect mimcap $x1 $capbottom $x2 $captop
+    rect mimcapcontact [expr {$x1 + 0.2}] [expr {$capbottom + 0.2}] [expr {$x2 - 0.2}] [expr {$captop - 0.2}]
+    rect metal4 [expr {$x1 + 0.15}] [expr {$capbottom + 0.15}] [expr {$x2 - 0.15}] [expr {$captop - 0.15}]
     set xg [expr {25.0 * $sign}]
-    rect metal4 [expr {min($xg, $x1)}] 34.25 [expr {max($xg, $x2)}] 34.55
-    via3 $xg 34.4
+    rect metal4 [expr {min($xg, $x1)}] [expr {$ymid - 0.15}] [expr {max($xg, $x2)}] [expr {$ymid + 0.15}]
+    via3 $xg $ymid
 
     # Bottom plate to the zero resistor
     set xz [expr {22.6 * $sign}]
@@ -338,19 +346,21 @@ foreach side {a b} sign {-1 1} {
 }
 
 # Second stages and loads, L = 4 um, W = 2 um
-# MDA in two fingers, the a loads, the b loads (shifted), then the mirror of
-# MDA. Drains and gates go up to three tracks, sources down to the rail.
-set yn 40.6
+# MDA in four fingers, the a loads, the b loads (shifted), then the mirror
+# of MDA. Drains and gates go up to three tracks, sources down to the rail.
+set yn [expr {$yrail + 1.1}]
 set wn 2.0
 set ynt [expr {$yn + $wn}]
-set t1 43.7
-set t2 44.4
-set t3 45.1
-lassign [fingers ndiff nfet ndiffc -18.51 $yn $wn 4.0 2] s g
-lassign $s sgatea svss1 sgatea2
+set t1 [expr {$yn + 3.1}]
+set t2 [expr {$yn + 3.8}]
+set t3 [expr {$yn + 4.5}]
+lassign [fingers ndiff nfet ndiffc -27.09 $yn $wn 4.0 4] s g
+set svss [list [lindex $s 0] [lindex $s 2] [lindex $s 4]]
+set sgatea [list [lindex $s 1] [lindex $s 3]]
 set gdrivea $g
-lassign [fingers ndiff nfet ndiffc 9.64 $yn $wn 4.0 2] s g
-lassign $s sgateb2 svss4 sgateb
+lassign [fingers ndiff nfet ndiffc 9.64 $yn $wn 4.0 4] s g
+lappend svss [lindex $s 0] [lindex $s 2] [lindex $s 4]
+set sgateb [list [lindex $s 1] [lindex $s 3]]
 set gdriveb $g
 lassign [fingers ndiff nfet ndiffc -9.37 $yn $wn 4.0 2] s g
 lassign $s smirrora svss5 sdrivea
@@ -358,18 +368,18 @@ set gloada $g
 lassign [fingers ndiff nfet ndiffc 0.5 $yn $wn 4.0 2] s g
 lassign $s smirrorb svss6 sdriveb
 set gloadb $g
-foreach x [list $svss1 $svss4 $svss5 $svss6] {
-    rect metal1 [expr {$x - 0.115}] 39.5 [expr {$x + 0.115}] [expr {$yn + 0.1}]
+foreach x [concat $svss [list $svss5 $svss6]] {
+    rect metal1 [expr {$x - 0.115}] $yrail [expr {$x + 0.115}] [expr {$yn + 0.1}]
 }
 foreach x [concat $gloada $gloadb] {
     gate $x $ynt 0 1
-    strap $x 43.05 $t2
+    strap $x [expr {$ynt + 0.45}] $t2
 }
 foreach x [concat $gdrivea $gdriveb] {
     gate $x $ynt 0 1
-    strap $x 43.05 $t1
+    strap $x [expr {$ynt + 0.45}] $t1
 }
-foreach x [list $sgatea $sgatea2 $sgateb $sgateb2] {
+foreach x [concat $sgatea $sgateb] {
     strap $x [expr {$ynt - 0.06}] $t3
 }
 strap $smirrora [expr {$ynt - 0.06}] $t2
@@ -380,13 +390,13 @@ strap $sdriveb [expr {$ynt - 0.06}] $t1
 # Input pairs in their own wells, each pair between two dummies
 # Each pair's strips are mirror, tail and drive, its gates k and in. The
 # dummies tie to the tail.
-set yi 46.4
+set yi [expr {$yrail + 6.9}]
 set wi 0.5
 set yit [expr {$yi + $wi}]
-set ytap 48.1
+set ytap [expr {$yi + 1.7}]
 foreach side {a b} shift {0 12.2} {
     set xw [expr {-11.565 + $shift}]
-    rect nwell $xw 46.0 [expr {$xw + 10.93}] 48.6
+    rect nwell $xw [expr {$yi - 0.4}] [expr {$xw + 10.93}] [expr {$yi + 2.2}]
     rail nsubdiff nsubdiffcont [expr {$xw + 0.25}] [expr {$xw + 10.68}] $ytap
     foreach xd [list [expr {$xw + 0.18}] [expr {$xw + 8.17}]] {
         lassign [fingers pdiff pfetlvt pdiffc $xd $yi $wi 2.0 1] s g
@@ -394,7 +404,7 @@ foreach side {a b} shift {0 12.2} {
             rect metal1 [expr {$x - 0.115}] [expr {$yi + 0.06}] [expr {$x + 0.115}] $ytap
         }
         gate [lindex $g 0] $yit 0 1
-        rect metal1 [expr {[lindex $g 0] - 0.145}] 47.35 [expr {[lindex $g 0] + 0.145}] $ytap
+        rect metal1 [expr {[lindex $g 0] - 0.145}] [expr {$yit + 0.45}] [expr {[lindex $g 0] + 0.145}] $ytap
     }
     lassign [fingers pdiff pfetlvt pdiffc [expr {$xw + 3.03}] $yi $wi 2.0 2] s g
     set pair($side) $s
@@ -409,53 +419,54 @@ foreach side {a b} shift {0 12.2} {
 }
 
 # Drive, mirror and gate tracks
-track $t1 -23.8 $sdrivea
-track $t1 [lindex $pair(b) 2] 23.8
+track $t1 [lindex $gdrivea 0] $sdrivea
+track $t1 [lindex $pair(b) 2] [lindex $gdriveb end]
 track $t2 $smirrora [lindex $gloada 1]
 track $t2 $smirrorb [lindex $gloadb 1]
-track $t3 -25.0 $sgatea2
-track $t3 $sgateb2 25.0
+track $t3 -25.0 [lindex $sgatea end]
+track $t3 [lindex $sgateb 0] 25.0
 
 # Load and tail devices, L = 2 um, W = 8 um fingers, common gate pbias
-# A dummy, MFA (two fingers) and MB2, a dummy, the tails ABBA (A = MTA,
-# B = MTB), a dummy, MB3 and MFB (two fingers), a dummy. Drains go down,
+# A dummy, MFA (four fingers) and MB2, a dummy, the tails ABBA (A = MTA,
+# B = MTB), a dummy, MB3 and MFB (four fingers), a dummy. Drains go down,
 # sources and dummy gates up to vdd.
-set yp 52.0
+set yp [expr {$yrail + 12.5}]
 set wp 8.0
 set ypt [expr {$yp + $wp}]
-set yvdd 61.2
-rect nwell -19.3 49.9 19.3 61.75
-rail nsubdiff nsubdiffcont -19.1 19.1 $yvdd
-lassign [fingers pdiff pfet pdiffc -15.735 $yp $wp 2.0 3] s g
-lassign $s pvdd0 pgatea pvdd1 ppbias
+set ygate [expr {$ypt + 0.45}]
+set yvdd [expr {$yp + 9.2}]
+rect nwell -23.88 [expr {$yp - 2.1}] 23.88 [expr {$yvdd + 0.55}]
+rail nsubdiff nsubdiffcont -23.68 23.68 $yvdd
+lassign [fingers pdiff pfet pdiffc -20.315 $yp $wp 2.0 5] s g
+lassign $s pvdd0 pgatea0 pvdd1 pgatea1 pvdd2 ppbias
 set pgates $g
-lassign [fingers pdiff pfet pdiffc 8.575 $yp $wp 2.0 3] s g
-lassign $s pvcasc pvdd2 pgateb pvdd5
+lassign [fingers pdiff pfet pdiffc 8.575 $yp $wp 2.0 5] s g
+lassign $s pvcasc pvdd3 pgateb0 pvdd4 pgateb1 pvdd5
 set pgates [concat $pgates $g]
 lassign [fingers pdiff pfet pdiffc -4.725 $yp $wp 2.0 4] s g
-lassign $s ptaila1 pvdd3 ptailb pvdd4 ptaila2
+lassign $s ptaila1 pvdd6 ptailb pvdd7 ptaila2
 set pgates [concat $pgates $g]
-set pvdd [list $pvdd0 $pvdd1 $pvdd2 $pvdd3 $pvdd4 $pvdd5]
-foreach xd {-7.575 4.995 -18.585 16.005} {
+set pvdd [list $pvdd0 $pvdd1 $pvdd2 $pvdd3 $pvdd4 $pvdd5 $pvdd6 $pvdd7]
+foreach xd {-7.575 4.995 -23.165 20.585} {
     lassign [fingers pdiff pfet pdiffc $xd $yp $wp 2.0 1] s g
     set pvdd [concat $pvdd $s]
     gate [lindex $g 0] $ypt 0 1
-    rect metal1 [expr {[lindex $g 0] - 0.145}] 60.45 [expr {[lindex $g 0] + 0.145}] $yvdd
+    rect metal1 [expr {[lindex $g 0] - 0.145}] $ygate [expr {[lindex $g 0] + 0.145}] $yvdd
 }
 foreach x $pvdd {
     rect metal1 [expr {$x - 0.115}] [expr {$yp + 0.06}] [expr {$x + 0.115}] $yvdd
 }
 foreach x $pgates {
     gate $x $ypt 0 1
-    via $x 60.45
+    via $x $ygate
 }
-track 60.45 [lindex $pgates 0] [lindex $pgates 5]
-strap $ppbias [expr {$ypt - 0.06}] 60.45
+track $ygate [tcl::mathfunc::min {*}$pgates] [tcl::mathfunc::max {*}$pgates]
+strap $ppbias [expr {$ypt - 0.06}] $ygate
 
 # Tail tracks, tail a straight down to its well tap
-set ta 50.6
-set tb 49.9
-set tc 49.2
+set ta [expr {$yp - 1.4}]
+set tb [expr {$yp - 2.1}]
+set tc [expr {$yp - 2.8}]
 rect metal1 [expr {$ptaila1 - 0.115}] $ytap [expr {$ptaila1 + 0.115}] [expr {$yp + 0.06}]
 via $ptaila1 $ta
 strap $ptaila2 [expr {$yp + 0.06}] $ta
@@ -465,15 +476,16 @@ track $tb $ptailb 2.0
 strap 2.0 $ytap $tb
 
 # Second-stage loads and cascode bias down the trunks
-strap $pgatea [expr {$yp + 0.06}] $tb
-track $tb -25.0 $pgatea
-strap $pgateb [expr {$yp + 0.06}] $tb
-track $tb $pgateb 25.0
+foreach x [list $pgatea0 $pgatea1 $pgateb0 $pgateb1] {
+    strap $x [expr {$yp + 0.06}] $tb
+}
+track $tb -25.0 $pgatea1
+track $tb $pgateb0 25.0
 strap $pvcasc [expr {$yp + 0.06}] $tc
 track $tc 0.6 $pvcasc
 
 # Trunks
-trunk -2.6 2.95 60.45
+trunk -2.6 2.95 $ygate
 trunk 0.6 15.9 $tc
 foreach side {a b} sign {-1 1} {
     set xg [expr {25.0 * $sign}]
@@ -495,8 +507,8 @@ pin xp metal1 -20.0 18.07 -8.0 18.3
 pin xn metal1 8.0 18.07 20.0 18.3
 foreach side {a b} k {ka kb} in {inp inn} {
     lassign $ingate($side) xk xi
-    pin $k metal1 [expr {$xk - 0.145}] 47.205 [expr {$xk + 0.145}] 47.495
-    pin $in metal1 [expr {$xi - 0.145}] 47.205 [expr {$xi + 0.145}] 47.495
+    pin $k metal1 [expr {$xk - 0.145}] [expr {$yit + 0.305}] [expr {$xk + 0.145}] [expr {$yit + 0.595}]
+    pin $in metal1 [expr {$xi - 0.145}] [expr {$yit + 0.305}] [expr {$xi + 0.145}] [expr {$yit + 0.595}]
 }
 
 # Write

@@ -217,8 +217,8 @@ C {devices/lab_pin.sym} 1500 420 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {1 uA load} 1520 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=MFA
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,11 +233,11 @@ C {devices/lab_pin.sym} 1820 450 0 0 {name=l44 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l45 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {2 uA second-stage load, so the pass gate slews through a chop edge} 1840 460 0 0 0.2 0.2 {}
+T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MDA
 L=4
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,10 +262,10 @@ C {devices/lab_pin.sym} 520 610 0 0 {name=l52 sig_type=std_logic lab=drivea}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l53 sig_type=std_logic lab=zeroa}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 550 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CCA model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CCA model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 610 0 0 {name=l55 sig_type=std_logic lab=gatea}
 C {devices/lab_pin.sym} 840 670 0 0 {name=l56 sig_type=std_logic lab=zeroa}
-T {0.16 pF Miller capacitance, loop near 4 MHz to match the input buffer settling} 870 680 0 0 0.2 0.2 {}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 870 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 640 0 0 {name=MPA
 L=2
 W=20
@@ -420,8 +420,8 @@ C {devices/lab_pin.sym} 540 1080 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {1 uA load} 560 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
 L=2
-W=16
-nf=2
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -436,11 +436,11 @@ C {devices/lab_pin.sym} 860 1110 0 0 {name=l95 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 820 1080 0 0 {name=l96 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 860 1050 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1080 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {2 uA second-stage load, so the pass gate slews through a chop edge} 880 1120 0 0 0.2 0.2 {}
+T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 880 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 1080 0 0 {name=MDB
 L=4
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -465,10 +465,10 @@ C {devices/lab_pin.sym} 1480 1050 0 0 {name=l103 sig_type=std_logic lab=driveb}
 C {devices/lab_pin.sym} 1480 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
 C {devices/lab_pin.sym} 1460 1080 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {100 kOhm moves the Miller zero left} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1050 0 0 {name=l106 sig_type=std_logic lab=gateb}
 C {devices/lab_pin.sym} 1800 1110 0 0 {name=l107 sig_type=std_logic lab=zerob}
-T {0.16 pF Miller capacitance, loop near 4 MHz to match the input buffer settling} 1830 1120 0 0 0.2 0.2 {}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 1830 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
 L=2
 W=20
