@@ -68,10 +68,10 @@ C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {tail diode} 880 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MTA
+C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MT
 L=2
-W=8
-nf=1
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,11 +82,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=taila}
+C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1 uA tail of the sense side, split from the other for degeneration} 1200 240 0 0 0.2 0.2 {}
+T {2 uA tail} 1200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 200 0 0 {name=MI1
 L=1
 W=4
@@ -103,8 +103,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l17 sig_type=std_logic lab=other}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l18 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=taila}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=tail}
 T {small gate, the 250 kOhm tap of R2 drives it} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MI2
 L=1
@@ -122,8 +122,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 sig_type=std_logic lab=vocm}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=tailb}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=tail}
 T {matches the sense device} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=ML1
 L=4
@@ -374,8 +374,8 @@ C {devices/capa.sym} 520 1300 0 0 {name=Cw_vocm m=1 value=2f footprint=1206 devi
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l101 sig_type=std_logic lab=vocm}
 C {devices/lab_pin.sym} 520 1330 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {wire load estimate} 550 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1300 0 0 {name=Cw_taila m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=taila}
+C {devices/capa.sym} 840 1300 0 0 {name=Cw_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load estimate} 870 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MJT
@@ -392,11 +392,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l105 lab=trimtail}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l106 lab=pbias}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l107 lab=tj}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l108 lab=vdd}
-T {about 12 nA tail of the trimming amplifier with MJT2 in series, so the trim path scales with the degenerated sense pair} 60 1600 0 0 0.2 0.2 {}
+T {about 25 nA tail of the trimming amplifier} 60 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1560 0 0 {name=MJ1
 L=4
 W=2
@@ -561,63 +561,3 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1440 1750 0 1 {name=l143 lab=vi}
 C {devices/lab_pin.sym} 1440 1810 0 1 {name=l144 lab=vss}
 T {wire load estimate} 1500 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MTB
-L=2
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l145 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l146 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l147 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {1 uA tail of the reference side} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 2000 0 0 {name=RS1
-L=88.83
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 360 1970 0 0 {name=l149 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 360 2030 0 0 {name=l150 sig_type=std_logic lab=rsmid}
-C {devices/lab_pin.sym} 340 2000 0 0 {name=l151 sig_type=std_logic lab=vss}
-T {200 kOhm between the tails halves the sense gm, so the loop crosses below the feedback buffer's pole} 390 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 2000 0 0 {name=RS2
-L=88.83
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 720 1970 0 0 {name=l152 sig_type=std_logic lab=rsmid}
-C {devices/lab_pin.sym} 720 2030 0 0 {name=l153 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 700 2000 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {second half of the degeneration} 750 2040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 2000 0 0 {name=Cw_tailb m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 1970 0 0 {name=l155 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1080 2030 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire load estimate} 1110 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2000 0 0 {name=MJT2
-L=4
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1460 1970 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1420 2000 0 0 {name=l158 lab=pbias}
-C {devices/lab_pin.sym} 1460 2030 0 1 {name=l159 lab=trimtail}
-C {devices/lab_pin.sym} 1460 2000 0 1 {name=l160 lab=vdd}
-T {series half of the trim tail} 1500 2040 0 0 0.2 0.2 {}
