@@ -74,6 +74,27 @@ Feedback buffer slewing at the chop edges
     offset_gain --samples 0 --at vos=0,2.2m`` on the extracted layouts gives
     100.22 and 100.19 at tt, and 98.72 and 98.94 at ss.
 
+Gain centre against the buffers' settling
+    Without mismatch the amplifier gain was 98.94 at ss, 100.30 at tt and
+    101.35 at ff on the schematic. After each chop edge buffer_in keeps
+    0.962, 0.976 and 0.985 of its R1 voltage and buffer_fb 0.979, 0.984 and
+    0.989 of its R2 voltage, and the two losses did not track. Both buffers
+    are within 0.04% of settled just before each edge, and a DC run of
+    rarray gives 101.815 at every corner, so neither the loop gain at DC nor
+    the ratio is the cause. buffer_in cannot be made faster: its in-phase
+    loop, which crosses about 2.5 times higher than its antiphase loop, sets
+    its compensation. A 10 uA pass current raised the gain alike at every
+    corner (100.24, 101.22 and 102.61), 15 uA starved the fold's cascodes at
+    ss (96.6), and a faster first stage left the in-phase loop with 8.7 dB
+    of gain margin at ff. buffer_fb is now slowed instead, so that its loss
+    tracks buffer_in's: 0.49 pF Miller capacitors and a 4 uA second stage
+    (MFA and MFB W = 32 um, MDA and MDB W = 8 um, each in four fingers),
+    which leaves a spread of 1.09% against 2.36% without mismatch. The R2
+    units are 87.26 um long (design ratio 98.2). cfia_tran on the extracted
+    cells over 10 samples gives 99.57 to 100.62 at tt and 99.48 to 101.65 at
+    ff as mean and three sigma, and nine samples at ss lie from 99.11 to
+    99.99 (168b802). The supply current rose from 73.9 to 78.0 uA at tt.
+
 Feedback buffer sinks near triode
     The levels bench gave the buffer_fb sinks 16 mV of vds - vdsat at ss.
     The cascode bias resistor is now 200 kOhm, which leaves 45 mV at ss and
@@ -278,19 +299,27 @@ Open failures
 
 These stand in ``signoff/pending`` and are not mended yet.
 
-Gain centre against the buffers' settling
-    Without mismatch the amplifier gain is 98.94 at ss, 100.30 at tt and
-    101.35 at ff on the schematic. After each chop edge, buffer_in keeps
-    0.962, 0.976 and 0.985 of its demodulated R1 voltage and buffer_fb 0.979,
-    0.984 and 0.989 of its R2 voltage, and the two losses do not track, so
-    the effective R2/R1 is 100.65, 101.07 and 101.74 against the drawn
-    101.84. The settled values are within 0.3% of one at every corner, so
-    the loop gain at DC is not the cause. cfia_tran on the extracted layouts
-    over 10 samples gives means of 98.89, 100.36 and 101.52 with sigmas of
-    0.36 to 0.55. A larger Miller capacitor in buffer_fb narrows the spread
-    (2.3%, 1.6% and 0.85% from ss to ff for 0.16, 0.32 and 0.49 pF) but
-    raises the gain and brings back slewing, so faster buffers are the next
-    attempt.
+Common mode lost in one sample at ss
+    Sample 2 of cfia_tran at ss on the extracted cells gives a gain of 85.08
+    (2178f52), while the other nine lie from 99.11 to 99.99. Its output
+    common mode sits at 0.18 V instead of about 0.43 V, with vcmfb at
+    0.48 V, where the trim sinks MKP and MKN are almost off: in this sample
+    the fixed fold sinks alone exceed the top sources, and the bottom
+    cascodes go into triode. The CMFB's range of about +-0.5 uA per side is
+    too small for that draw. Extraction renumbers devices, so this seed's
+    mismatch differs from that of sample 2 on 58f441f, which gave 98.52.
+    Degenerating the CMFB's sense pair narrows the range further: 200 kOhm
+    with a halved trim tail gave 69.2, 88.7 and 95.2 in three samples, and
+    100 kOhm alone 78.6 and 96.8 in two. A larger CMFB share of the fold
+    sink current is the next attempt.
+
+Common-mode loop behind the slowed feedback buffer
+    The CMFB senses the centre tap of R2 through buffer_fb, whose loops now
+    cross at 1.3 to 1.7 MHz, beside the common-mode loop's crossing of 0.6
+    to 1.2 MHz. The stability bench gives pm_cmfb 47.9, 53.9 and 44.1
+    degrees at tt, ss and ff, against 60 degrees or more before. A 100 kOhm
+    degeneration of the sense pair gives 49.6 degrees at ff, but it narrows
+    the common-mode range (above), so it was not kept.
 
 Feedback buffer sinks at a large square
     The R2 ends carry the amplified raw offset as DC, so one end of a
