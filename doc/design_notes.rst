@@ -317,7 +317,7 @@ Common-mode loop behind the slowed feedback buffer
     The CMFB senses the centre tap of R2 through buffer_fb, whose loops now
     cross at 1.3 to 1.7 MHz, beside the common-mode loop's crossing of 0.6
     to 1.2 MHz. The stability bench gives pm_cmfb 47.9, 53.9 and 44.1
-    degrees at tt, ss and ff, against 60 degrees or more before. A 100 kOhm
+    degrees at tt, ss and ff, against 60.4 degrees at tt before. A 100 kOhm
     degeneration of the sense pair gives 49.6 degrees at ff, but it narrows
     the common-mode range (above), so it was not kept.
 
