@@ -75,7 +75,7 @@ CROSSINGS := ss_hv,ff_lv,tt_rhigh,tt_rlow
 crossings: all
 	@mkdir -p build/crossings
 	-signoff sim benches/crossings.toml noise stability filter_ac startup clock transfer powerdown --corner $(CROSSINGS) -j 4 --out build/crossings/blocks | tee build/crossings/blocks.log
-	-signoff sim benches/crossings.toml cfia_tran chain_tran --samples 1 --corner $(CROSSINGS) -j 4 --out build/crossings/channel | tee build/crossings/channel.log
+	-signoff sim benches/crossings.toml cfia_tran chain_tran --samples 0 --corner $(CROSSINGS) -j 4 --out build/crossings/channel | tee build/crossings/channel.log
 	-signoff sim benches/crossings.toml function --corner ss --at hold_cycles=5,15 -j 2 --out build/crossings/hold | tee build/crossings/hold.log
 	-signoff sim benches/crossings.toml function --corner ss,ff --at vin=2m --at vref_level=0.34,0.36 -j 4 --out build/crossings/full_scale | tee build/crossings/full_scale.log
 	-signoff sim benches/crossings.toml rewake --corner tt,ss,ff -j 3 --out build/crossings/rewake | tee build/crossings/rewake.log

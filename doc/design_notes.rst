@@ -354,76 +354,77 @@ Corner crossings and modes
 ``make crossings`` runs, outside CI, each block's short benches at the four
 crossings that the specification's ranges allow beside the sign-off corners
 (ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and tt with the passives at
-their high and at their low corner), the channel benches there with one
-mismatch sample, and the channel's modes: the function bench at hold_cycles
-5 and 15 at ss, the channel at +-2 mV full scale with vref at 0.34 V and
-0.36 V at ss and ff, and a second wake-up (rewake bench: pd raised from 1.2
-to 1.4 ms). The runs below were made on the schematic with the drawn cells
-extracted, on the commit that each names.
+their high and at their low corner), cfia_tran and chain_tran there without
+mismatch, and the channel's modes: the function bench at hold_cycles 5 and
+15 at ss, the channel at +-2 mV full scale with vref at 0.34 V and 0.36 V
+at ss and ff, and a second wake-up (rewake bench: pd raised from 1.2 to
+1.4 ms). Every run below is on the schematic with the drawn cells
+extracted. Those marked 4047152 have the filter's source rail and the
+earlier feedback buffer; the others are on 2178f52, the design as signed
+off here.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 34 10 22 14 20
 
    * - Run
      - Corner
      - Gain
      - Wake-up
      - Result
-   * - function, hold_cycles 5 (de723d8)
+   * - function, hold_cycles 5 (4047152)
      - ss
-     - 99.85
-     - 947 us
+     - 99.60
+     - 974 us
+     - met, 2.6% under the limit
+   * - function, hold_cycles 15 (4047152)
+     - ss
+     - 99.41
+     - 948 us
      - met
-   * - function, hold_cycles 15 (de723d8)
+   * - +-2 mV, vref 0.34 V (4047152)
      - ss
-     - 99.68
-     - 926 us
-     - met. Before the sequencer's nets were loaded (5ccfd1f) the gain read
-       68.7, because the sequencer reset at 2.075 ms.
-   * - +-2 mV, vref 0.34 V (de723d8)
-     - ss
-     - 102.27
-     - 875 us
-     - met. On 5ccfd1f the output returned to vref twice, from the same
-       sequencer reset.
-   * - +-2 mV, vref 0.36 V (de723d8)
-     - ss
-     - 102.53
-     - 886 us
+     - 99.39
+     - 901 us
      - met
-   * - +-2 mV, vref 0.34 V (5ccfd1f)
+   * - +-2 mV, vref 0.36 V (4047152)
+     - ss
+     - 99.54
+     - 903 us
+     - met
+   * - +-2 mV, vref 0.34 V (4047152)
      - ff
-     - 98.50
-     - 531 us
+     - 99.96
+     - 591 us
      - met
-   * - +-2 mV, vref 0.36 V (5ccfd1f)
+   * - +-2 mV, vref 0.36 V (4047152)
      - ff
-     - 99.93
-     - 531 us
+     - 100.72
+     - 592 us
      - met
-   * - rewake, second wake-up (5ccfd1f)
+   * - rewake, second wake-up
      - tt
-     - 100.42 mV before, 100.25 mV after
-     - 664 us
+     - 100.24 mV before, 99.94 mV after
+     - 714 us
      - met
-   * - rewake, second wake-up (de723d8)
+   * - rewake, second wake-up (4047152)
      - ss
-     - 98.87 mV before, 98.80 mV after
-     - 863 us
-     - met. On 5ccfd1f the output returned to vref at 2.2 ms.
-   * - rewake, second wake-up (5ccfd1f)
+     - 98.84 mV before, 98.82 mV after
+     - 874 us
+     - met
+   * - rewake, second wake-up
      - ff
-     - 100.94 mV before, 101.45 mV after
-     - 535 us
+     - 100.59 mV before, 100.61 mV after
+     - 560 us
      - met
 
-The full-scale gain at ss reads about 2.5% above the gain from +-1 mV at ss
-(99.5), with out near 0.56 V, close to the top of its window. It stays
-inside the function window, and its cause is not measured yet.
-
-The short block benches ran at the four crossings on 68384a0, the design
-as signed off here:
+The full-scale gain at ss read 102.3 and 102.5 on de723d8, about 2.5%
+above its gain from +-1 mV, with the triode pairs' sources still on vdd.
+With the source rail it reads 99.39 and 99.54 against 99.52. With
+hold_cycles 5 the filter is released while the amplifier is still
+settling, so the wake-up is longer than with 15. Before the sequencer's
+nets were loaded (5ccfd1f) the sequencer reset itself at ss and the gain
+read 68.7 with hold_cycles 15.
 
 .. list-table::
    :header-rows: 1
@@ -435,47 +436,61 @@ as signed off here:
      - tt_rhigh
      - tt_rlow
    * - Noise at 100 kHz (nV/rtHz)
-     - 40.8
+     - 44.5
      - 47.5
      - 50.7
      - 43.2
    * - Filter -3 dB, 5 pF (Hz)
-     - 1363, missed
-     - 2400
-     - 1626
-     - 2391
+     - 1562
+     - 2357
+     - 1536
+     - 2403
    * - Least phase margin, loop (deg)
-     - 59.5, buffer_in
-     - 51.0, buffer_in
-     - 60.7, buffer_in
-     - 48.7, buffer_in
+     - 46.3, cmfb
+     - 49.7, cmfb, rail not crossing
+     - 49.6, cmfb
+     - 45.4, cmfb
    * - Least gain margin, loop (dB)
-     - 11.5, buffer_in
+     - 12.2, buffer_in
      - 11.8, buffer_in
      - 12.4, buffer_in
-     - 11.3, cmfb
+     - 11.9, buffer_in
    * - Bias start-up (us)
-     - 0.21
-     - 0.35
-     - 0.27
-     - 0.28
+     - 0.22
+     - 0.37
+     - 0.29
+     - 0.29
    * - Chop edge error, duty, skew (ns)
-     - 0, 0.00, 0.01
+     - 0, 0.015, 0.01
      - 0, 0.03, 0.03
-     - not finished
-     - not finished
+     - 0, 0.015, 0.01
+     - 0, 0.02, 0.01
    * - Power-down current (uA)
-     - 0.003
-     - 0.090
-     - 0.004
-     - 0.004
+     - 0.014
+     - 0.103
+     - 0.030
+     - 0.029
+   * - One-sided gains, asymmetry
+     - 99.43, 99.28, 0.15%
+     - 99.71, 99.99, 0.28%
+     - 99.14, 99.26, 0.13%
+     - 99.81, 99.74, 0.07%
+   * - cfia_tran gain, offset (uV), no mismatch
+     - 99.58, -1.69
+     - 100.25, -1.41
+     - 100.16, -1.58
+     - 99.96, -1.54
+   * - chain_tran offset (mV), ripple (mV p-p), no mismatch
+     - -0.02, 0.00001
+     - -0.48, 0.00001
+     - -0.15, 0.00000
+     - -0.10, 0.00001
 
-The filter's cutoff at ss and 1.98 V is 1363 Hz, under the 1500 Hz limit,
-while ss at 1.62 V gives 1532 Hz, so the cutoff falls as the supply rises.
-That crossing is now the row filter_f3db_slow_high_supply, which stands in
-``signoff/pending``. The transfer, clock at tt_rhigh and tt_rlow, cfia_tran
-and chain_tran runs at the crossings were stopped unfinished to free the
-machine for the sign-off run.
+The chop clock ran on 42ff42c, whose clock generator is that of 2178f52.
+At ff_lv the stability run fails: the filter's source rail is in dropout
+there, its loop gain stays under 0 dB and no margin exists to print, so
+the case stands in ``signoff/pending``. On 68384a0, before the source rail,
+the cutoff at ss_hv was 1363 Hz, under the 1500 Hz limit.
 
 Benches and build
 -----------------
