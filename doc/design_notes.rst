@@ -299,9 +299,24 @@ Open failures
 
 These stand in ``signoff/pending`` and are not mended yet.
 
+Operating point of one ss sample
+    In CI on 84fac67, sample 8 at ss found no operating point by gmin or by
+    source stepping in cfia_tran and in chain_tran, and ngspice's transient
+    fallback had not finished after 15 and 25 minutes, so the residual
+    offset, gain, ripple and filter offset rows have no value at ss. The
+    same sample finished on 42ff42c, before the source rail and the slowed
+    feedback buffer, after a transient fallback of about 5 minutes. The
+    other 29 cfia_tran samples give residual offsets within -6.9 to 4.0 uV
+    and gains within 98.8 to 101.1 as mean and three sigma at every corner,
+    and the other 23 chain_tran samples offsets from -11.0 to 6.1 mV and
+    ripple under 0.021 mV. The state that defeats the operating point is not
+    found yet.
+
 Common mode lost in one sample at ss
-    Sample 2 of cfia_tran at ss on the extracted cells gives a gain of 85.08
-    (2178f52), while the other nine lie from 99.11 to 99.99. Its output
+    Sample 2 of cfia_tran at ss on the extracted cells gave a gain of 85.08
+    on 168b802, before the filter's source rail was merged, while the other
+    nine lay from 99.11 to 99.99. With the rail (CI on 84fac67) the same
+    sample gives 99.66, so the fault below is hidden, not mended. Its output
     common mode sits at 0.18 V instead of about 0.43 V, with vcmfb at
     0.48 V, where the trim sinks MKP and MKN are almost off: in this sample
     the fixed fold sinks alone exceed the top sources, and the bottom
