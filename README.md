@@ -49,38 +49,41 @@ The four drawn cells (chopper, buffer_in, buffer_fb and the R1/R2 array) are
 simulated from their Magic layouts, extracted with capacitance, and every
 other block from its schematic (transistor level, with junction areas and
 estimated wire loads). The figures come from one whole run of
-`signoff run signoff/shrewchop.toml` on commit 58f441f, except where a row
-names another run, at the typical corner (tt, 1.8 V, 27 °C) unless the row
-says otherwise. Rows over a mismatch run give the mean plus or minus three
-sigma, or the worst sample where every sample must hold. Rows marked
-"extracted" depend on the drawn cells. Rows that are not met yet stand in
-`signoff/pending` with their figures.
+`signoff run signoff/shrewchop.toml` in CI on commit 84fac67, which ended in
+SIGNOFF FAIL, at the typical corner (tt, 1.8 V, 27 °C) unless the row says
+otherwise. Rows over a mismatch run give the mean plus or minus three
+sigma, or the worst sample where every sample must hold. In that run the
+operating point of mismatch sample 8 at ss converged in neither cfia_tran
+nor chain_tran, and its transient fallback ran past the benches' time
+bounds, so the four rows of those benches have no value at ss; the figures
+below for them leave that sample out. Rows marked "extracted" depend on the
+drawn cells. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Bench | Status |
 |---|---|---|---|---|
 | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz (extracted) | noise | met at every corner |
-| Residual input offset, 10 samples | within ±10 µV | -7.5 to 4.4 µV (extracted) | cfia_tran | met at tt and ff, not at ss (-12.5 µV) |
-| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 98.84 to 101.35 (extracted) | cfia_tran | met at tt, not at ss (97.15 to 100.33) or ff (98.81 to 103.54) |
-| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1949 Hz and 1948 Hz (peaking 0 dB and 0.06 dB) | filter_ac | met at every corner |
-| Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1362 Hz (ss, 1.98 V) | filter_ac | not met |
-| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.012 mV p-p | chain_tran | met at every corner (0.029 mV at ff) |
-| Offset at out, 8 samples | within ±25 mV | -11.4 to 9.3 mV | chain_tran | met at every corner |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 647 µs | function | met at every corner (823 µs at ss) |
-| Supply current | at most 200 µA at tt | 73.9 µA | function | met |
-| Power-down current at 85 °C, ff | at most 1 µA | 0.17 µA (ff) | powerdown | met |
-| Channel gain after ready, every corner | 96 to 104 | 99.88 (extracted) | function | met at every corner (99.52 at ss, 101.32 at ff) |
-| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 99.85 and 99.56, 0.28% apart (extracted) | transfer | met at every corner (101.23 and 100.68 at ff) |
-| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator) | at least 45° | 51.5° least, buffer_in at ff | stability | met at every corner |
-| Gain margin of every loop (project rows) | at least 10 dB | 11.6 dB least, buffer_in at ff | stability | met at every corner |
-| Bias start-up from pd release | at most 50 µs | 0.28 µs | startup | met at every corner |
+| Residual input offset, 10 samples | within ±10 µV | -4.44 to 1.48 µV (extracted) | cfia_tran | met at tt and ff (-4.02 to 1.18 µV); no value at ss (nine samples give -6.86 to 4.04 µV) |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.77 to 100.45 (extracted) | cfia_tran | met at tt and ff (100.10 to 101.10); no value at ss (nine samples give 98.83 to 100.40) |
+| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
+| Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1562 Hz (ss, 1.98 V) | filter_ac | met |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.008 mV p-p | chain_tran | met at tt and ff; no value at ss (seven samples at most 0.021 mV) |
+| Offset at out, 8 samples | within ±25 mV | -6.6 to 5.7 mV (worst samples) | chain_tran | met at tt and ff; no value at ss (seven samples from -11.0 to 5.2 mV) |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 700 µs | function | met at every corner (803 µs at ss) |
+| Supply current | at most 200 µA at tt | 78.4 µA | function | met |
+| Power-down current at 85 °C, ff | at most 1 µA | 0.18 µA (ff) | powerdown | met |
+| Channel gain after ready, every corner | 96 to 104 | 99.86 (extracted) | function | met at every corner (100.25 at ss, 100.77 at ff) |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 99.48 and 99.54, 0.07% apart (extracted) | transfer | met at every corner (0.22% at ff) |
+| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 44.1° least, CMFB at ff | stability | not met at ff for the CMFB; every other loop 51.5° or more |
+| Gain margin of every loop (project rows) | at least 10 dB | 11.7 dB least, buffer_in at ff | stability | met at every corner |
+| Bias start-up from pd release | at most 50 µs | 0.24 µs | startup | met at every corner |
 | Chop phase edges lost over a supply ramp and two pd releases (project row) | 0 | 0 | clock | met at every corner |
-| Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner |
-| Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.03 ns at ss) |
+| Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.005 ns | clock | met at every corner (0.025 ns at ss) |
+| Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.02 ns at ff) |
 | Model gain against the transistors | at most 1% | none | model | the model is not built yet |
 | Sequencer bench failures, reset unknowns | 0 | none | logic | the Icarus bench is not built yet |
 | Sequencer routing violations, setup and hold slack | 0, at least 0 ns | none | flow | the flow script is not built yet |
 | Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | none | drift | the bench is not built yet |
-| Residual input offset (stretch) | within ±3 µV | -7.5 to 4.4 µV (extracted) | cfia_tran | not met |
+| Residual input offset (stretch) | within ±3 µV | -4.44 to 1.48 µV (extracted) | cfia_tran | not met |
 
 Per-corner values are left in `build/signoff/shrewchop/spec/values.csv`.
 The project's own rows were added where a first cut passed the
@@ -137,13 +140,12 @@ runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the CI run of commit 58f441f spent 3068 s on the spec group of
-the channel's sign-off alone, and CI took 3498 s (58 minutes), far above the
-30-minute aim (the run before the drawn cells were extracted took 33
-minutes). The function bench simulates 2.1 ms of the whole channel with the
-sequencer at each corner, about 20 minutes each, and the planted circuit
-fault reruns the transfer bench at every corner. Which change added the
-most time was not measured.
+On 8 cores the CI run of commit 84fac67 took about 48 minutes (2512 s in the
+spec group of the channel's sign-off and 339 s in the planted fault's rerun
+of the transfer bench), above the 30-minute aim. The extracted drawn cells
+simulate finger by finger, and the mismatch runs of cfia_tran (30 runs) and
+chain_tran (24 runs) take most of the time. The function bench co-simulates
+the sequencer's netlist in Icarus, about 10 minutes a corner.
 
 ## Layout of the project
 
