@@ -303,7 +303,9 @@ Operating point of one ss sample
     In CI on 84fac67, sample 8 at ss found no operating point by gmin or by
     source stepping in cfia_tran and in chain_tran, and ngspice's transient
     fallback had not finished after 15 and 25 minutes, so the residual
-    offset, gain, ripple and filter offset rows have no value at ss. The
+    offset, gain, ripple and filter offset rows have no value at ss. A copy
+    of the cfia_tran run folder, run alone, had not left the transient
+    fallback after 15 minutes either, so the load of CI is not the cause. The
     same sample finished on 42ff42c, before the source rail and the slowed
     feedback buffer, after a transient fallback of about 5 minutes. The
     other 29 cfia_tran samples give residual offsets within -6.9 to 4.0 uV
