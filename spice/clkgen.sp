@@ -36,13 +36,13 @@ xforce_a state_b pd vss vss vdd vdd write_a_in sky130_fd_sc_hd__or2_1
 xenable_a clk_gated reset_b vss vss vdd vdd write_a_n sky130_fd_sc_hd__and2_1
 xwrite_a write_a_in write_a_n vss vss vdd vdd state_a sky130_fd_sc_hd__einvn_1
 * 10 um x 10 um, about 0.2 pF: a hundred times the gate load it drives
-xhold_a state_a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xhold_a state_a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xinvert_a state_a vss vss vdd vdd state_a_n sky130_fd_sc_hd__inv_1
 * state_b copies state_a while clk_gated or pd is high
 xenable_b clk_gated pd vss vss vdd vdd write_b sky130_fd_sc_hd__or2_1
 xwrite_b state_a_n write_b vss vss vdd vdd state_b sky130_fd_sc_hd__einvp_1
 * 10 um x 10 um: matched to state_a
-xhold_b state_b vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xhold_b state_b vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xinvert_b state_b vss vss vdd vdd state_b_n sky130_fd_sc_hd__inv_1
 
 * Select the phases
