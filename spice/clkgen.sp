@@ -24,11 +24,16 @@ xgate clk run vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2_1
 
 * Divide by two
 * Each divider state is charge on a MIM node, written by a tristate inverter
-* in one half of the clock and left floating in the other. The latch and
-* flip-flop cells keep their state on femtofarad nodes, and ngspice let those
-* settle in the wrong state within one time step across a clock edge, at
-* reltol 1e-3 and at 1e-4. A floating node has no second stable state to
-* fall into, and the tristate that writes it is off before its input moves.
+* in one half of the clock and held in the other. The latch and flip-flop
+* cells keep their state on femtofarad nodes, and ngspice let those settle in
+* the wrong state within one time step across a clock edge, at reltol 1e-3
+* and at 1e-4. The tristate that writes a MIM node is off before its input
+* moves. A resistive keeper holds each node once written: its 20 ns time
+* constant cannot flip the node within a time step, and with the clock
+* stopped it holds a rail. Without it, the held node's only DC path was the
+* leakage of its own tristate, whose input is that node inverted, so the
+* stopped divider sat at mid rail with phi and phib both half on, and one
+* mismatch sample at ss found no operating point.
 * In power-down both tristates are on and state_a is driven low, so phi falls
 * and phib rises within a few nanoseconds even while clk_gated is high.
 * state_a takes the inverse of state_b while clk_gated is low
@@ -38,12 +43,19 @@ xwrite_a write_a_in write_a_n vss vss vdd vdd state_a sky130_fd_sc_hd__einvn_1
 * 10 um x 10 um, about 0.2 pF: a hundred times the gate load it drives
 xhold_a state_a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xinvert_a state_a vss vss vdd vdd state_a_n sky130_fd_sc_hd__inv_1
+* keeper: state_a_n inverted back onto state_a through about 100 kOhm,
+* weak enough for the tristate to overwrite (as on run_sampled)
+xkeep_a state_a_n vss vss vdd vdd state_a_kept sky130_fd_sc_hd__inv_1
+xkeeper_a state_a_kept state_a vss sky130_fd_pr__res_high_po_0p35 L=98 mult=1
 * state_b copies state_a while clk_gated or pd is high
 xenable_b clk_gated pd vss vss vdd vdd write_b sky130_fd_sc_hd__or2_1
 xwrite_b state_a_n write_b vss vss vdd vdd state_b sky130_fd_sc_hd__einvp_1
 * 10 um x 10 um: matched to state_a
 xhold_b state_b vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 xinvert_b state_b vss vss vdd vdd state_b_n sky130_fd_sc_hd__inv_1
+* keeper: matched to state_a
+xkeep_b state_b_n vss vss vdd vdd state_b_kept sky130_fd_sc_hd__inv_1
+xkeeper_b state_b_kept state_b vss sky130_fd_pr__res_high_po_0p35 L=98 mult=1
 
 * Select the phases
 * Each phase follows state_a while clk_gated is high and state_b while it is
