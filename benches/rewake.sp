@@ -45,16 +45,8 @@ rref vref_src vref 100
 xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
 
-* sequencer, its synthesised netlist run by Icarus as in the function bench
-alogic_in [phi pd hc0 hc1 hc2 hc3] [phi_d pd_d hc0_d hc1_d hc2_d hc3_d] logic_in
-.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
-alogic [phi_d pd_d hc0_d hc1_d hc2_d hc3_d] [hold_d ready_d] sequencer_logic
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sequencer.vvp"]
-alogic_out [hold_d ready_d] [hold_drive ready_drive] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-rhold hold_drive hold 1k
-rready ready_drive ready 1k
-cready ready 0 10f
+* sequencer, its synthesised netlist run by Icarus
+.include benches/sequencer_cosim.sp
 
 * The sparse solver runs the channel about 1.4 times faster, and xtrtol
 * keeps the step control that XSPICE would cut to trtol = 1.

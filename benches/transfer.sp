@@ -30,9 +30,8 @@ xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
 
 * Start with the chop phases defined
-* The operating point leaves both retiming flops low, which opens every
-* chopper and starts the amplifier at zero output. Holding phi high and phib
-* low for the operating point gives the amplifier its static level instead.
+* Holding phi high and phib low for the operating point starts the
+* amplifier at its static level, whichever state the divider settles in.
 * The chopped gain is about 2% below the static one, so each run still
 * carries a settling error in proportion to its level. The three runs share
 * one length and one window, so that error is the same in both one-sided
