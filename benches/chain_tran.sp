@@ -30,8 +30,12 @@ cload out 0 5p
 * The operating point holds the choppers still, so the amplifier output and
 * the filter's 20 MOhm prefilter sit at the static offset times 100, which
 * then discharges into the filter for tens of us. Both sides start at the
-* output's common mode instead. The offset at 700 us is then within 0.1 mV
-* of its value at 900 us at tt, ss and ff.
+* output's common mode instead.
+
+* Stop at 500 us
+* The offset still drifts by about 0.2 mV per 100 us towards zero there.
+* At ss (8 samples) it read within 0.41 mV of its value at 700 us, larger in
+* size in seven of them, and the shorter run keeps CI within its time.
 .ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
 
 * The sparse solver gives the same figures about 1.4 times faster.
@@ -40,7 +44,7 @@ cload out 0 5p
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 100n 700u
+tran 100n 500u
 wrdata chain_tran.txt v(out,vref)
 .endc
 .end

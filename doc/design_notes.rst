@@ -229,8 +229,31 @@ Chop clock lost edges inside single time steps
     changes only while clk is low and no runt pulse is possible. A nor2_1
     with tied inputs balances the mux's edges. The clock bench counts phase
     edges over a supply ramp and two pd releases, one 1 ns from a clk edge,
-    and its edge error is 0 at tt, ss and ff under both tolerances. Because
-    the divider nodes are dynamic, clk must keep running while pd is low.
+    and its edge error is 0 at tt, ss and ff under both tolerances.
+
+Divider at mid rail with the clock stopped
+    In CI on 84fac67 and 12e56ea, mismatch sample 8 at ss found no operating
+    point in cfia_tran or chain_tran, and ngspice's transient fallback had
+    not finished after 15 and 25 minutes. A copy of the run folder ran a
+    transient from zero (``uic``) normally, and its operating point converged
+    at once with phi and phib driven from sources at either phase, so the
+    clock generator was the cause. With clk stopped low, the divider's
+    state_b is held only by its own tristate, whose input is state_b itself
+    through two inversions, and the tristate's leakage drives the node
+    towards its own inverse. The only DC solution is the inverter's trip
+    point, with phi and phib both half on and the mux and clkbuf_16 drivers
+    at mid rail. Newton reached it in the other 29 samples but not in this
+    one.
+    With clk stopped high the same holds for state_a. A resistive keeper (an
+    inverter and about 100 kOhm, as on the sampled pd node) now holds each
+    divider node at a rail, so a stopped clock leaves defined phases and no
+    crowbar current. The operating point of the failing deck then converged
+    in 4 s, and cfia_tran at ss (10 samples, 00bb81f) found every operating
+    point, with gains of 98.30 to 100.85 and residual offsets of -7.36 to
+    4.79 uV as mean and three sigma. The keeper's 20 ns time constant cannot
+    flip a node within one time step, and the clock bench still counts no
+    lost edge at tt, ss and ff, with a duty error of at most 0.05 ns and a
+    skew of at most 0.03 ns.
 
 Sequencer reset inside one time step
     At ss the channel went back to hold while pd stayed low: in the function
@@ -298,21 +321,6 @@ Open failures
 -------------
 
 These stand in ``signoff/pending`` and are not mended yet.
-
-Operating point of one ss sample
-    In CI on 84fac67, sample 8 at ss found no operating point by gmin or by
-    source stepping in cfia_tran and in chain_tran, and ngspice's transient
-    fallback had not finished after 15 and 25 minutes, so the residual
-    offset, gain, ripple and filter offset rows have no value at ss. A copy
-    of the cfia_tran run folder, run alone, had not left the transient
-    fallback after 15 minutes either, so the load of CI is not the cause. The
-    same sample finished on 42ff42c, before the source rail and the slowed
-    feedback buffer, after a transient fallback of about 5 minutes. The
-    other 29 cfia_tran samples give residual offsets within -6.9 to 4.0 uV
-    and gains within 98.8 to 101.1 as mean and three sigma at every corner,
-    and the other 23 chain_tran samples offsets from -11.0 to 6.1 mV and
-    ripple under 0.021 mV. The state that defeats the operating point is not
-    found yet.
 
 Common mode lost in one sample at ss
     Sample 2 of cfia_tran at ss on the extracted cells gave a gain of 85.08

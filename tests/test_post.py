@@ -70,7 +70,7 @@ def test_cfia_tran_garbled_record_fails(tmp_path):
 
 
 def test_chain_tran_known_answer(tmp_path):
-    time = np.linspace(0, 700e-6, 70001)
+    time = np.linspace(0, 500e-6, 50001)
     settling = -0.012 * (1 - np.exp(-time / 60e-6))
     ripple = 0.4e-3 * np.sin(2 * np.pi * time / PERIOD)
     write(tmp_path / "chain_tran.txt", time, settling + ripple)

@@ -7,7 +7,7 @@ from shrewchop.measure import finite, load_wrdata, peak_to_peak, window_mean
 def measure():
     command = _common.parser(__doc__)
     command.add_argument("--period", type=float, default=10e-6, help="chop period (s)")
-    command.add_argument("--stop", type=float, default=700e-6, help="end of the record (s)")
+    command.add_argument("--stop", type=float, default=500e-6, help="end of the record (s)")
     command.add_argument("--offset-periods", type=int, default=4)
     command.add_argument("--ripple-periods", type=int, default=2)
     arguments = command.parse_args()

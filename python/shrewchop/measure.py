@@ -107,7 +107,8 @@ def peak_to_peak(time, value, start, stop, period=None):
     moments = time[chosen]
     samples = value[chosen]
     if period is not None:
-        if stop - start < 2 * period:
+        # Allow for rounding in a window computed as stop - 2 * period
+        if stop - start < 2 * period * (1 - 1e-9):
             raise MeasureError("ripple window shorter than two periods")
         first = window_mean(time, value, start, start + period)
         last = window_mean(time, value, stop - period, stop)
