@@ -365,13 +365,20 @@ Source rail in dropout at 1.62 V
 
 One-sided gains still settling at 300 us
     The transfer bench's three runs each start from an operating point with
-    the choppers held, whose gain is about 2% above the chopped one, and the
+    the choppers held, whose gain differs from the chopped one, and the
     filter has not settled by the end of the 300 us record. Read over the
     last four chop periods before 200, 250 and 300 us on 58f441f, gain_pos
     is 99.44, 99.58 and 99.85 at tt and 99.17, 100.36 and 101.23 at ff,
-    while the asymmetry moves by at most 0.3 points. The one-sided gains
-    therefore carry a settling error of up to about 1%, and the asymmetry
-    row is the firmer figure.
+    while the asymmetry moves by at most 0.3 points. An 800 us run of the
+    +1 mV record at tt on 00bb81f, with the amplifier and filter nodes
+    probed, shows the cause: the amplifier's output common mode, the CMFB's
+    trim node and the prefilter's difference settle within 150 us, while out
+    rises from 98.1 mV to a peak of 100.37 mV at 450 us and ends at 100.22 mV,
+    the filter's own Butterworth step response to a 2.3% difference between
+    the static and the chopped gain. At 300 us it reads 0.16% low at tt. A
+    run of 700 us a record would settle it and add about 7 minutes to CI, so
+    the one-sided gains carry this error and the asymmetry row is the firmer
+    figure.
 
 Corner crossings and modes
 --------------------------
