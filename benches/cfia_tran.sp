@@ -47,5 +47,9 @@ cload out 0 5p
 set num_threads=1
 tran 10n 200u 0 20n
 wrdata cfia_tran.txt v(xdut.outp,xdut.outn)
+
+* Report the output common mode over the zero-input window
+let out_cm = (v(xdut.outp) + v(xdut.outn))/2
+meas tran out_cm_v avg out_cm from=40u to=70u
 .endc
 .end

@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {tail diode} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MT
 L=2
-W=16
-nf=2
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {2 uA tail} 1200 240 0 0 0.2 0.2 {}
+T {1 uA tail} 1200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 200 0 0 {name=MI1
 L=1
 W=4
@@ -103,7 +103,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l17 sig_type=std_logic lab=other}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l18 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=tail}
 T {small gate, the 250 kOhm tap of R2 drives it} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MI2
@@ -122,7 +122,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 sig_type=std_logic lab=vocm}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=tail}
 T {matches the sense device} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=ML1
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 220 420 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {balancing diode} 240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 420 0 0 {name=ML2
 L=4
-W=9
+W=8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 540 390 0 0 {name=l29 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l30 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 420 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {1.1 uA diode, each sink takes 0.45 so the trim only adds} 560 460 0 0 0.2 0.2 {}
+T {pair and trim current, each sink takes as much} 560 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=MS
 L=0.15
 W=1
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load estimate} 870 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MJT
-L=4
+L=12
 W=0.42
 nf=1
 mult=1
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l106 lab=pbias}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l107 lab=tj}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l108 lab=vdd}
-T {about 25 nA tail of the trimming amplifier} 60 1600 0 0 0.2 0.2 {}
+T {about 50 nA tail, which sets both the trim zero and the start-up slew} 60 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1560 0 0 {name=MJ1
 L=4
 W=2
@@ -476,8 +476,8 @@ T {mirror output} 1500 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1560 0 0 {name=CI model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1530 0 1 {name=l125 lab=vi}
 C {devices/lab_pin.sym} 1800 1590 0 1 {name=l126 lab=vss}
-T {3 pF, trim loop crosses near 30 kHz} 1860 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1780 0 0 {name=MNI
+T {3 pF} 1860 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1780 0 0 {name=MNI
 L=2
 W=2
 nf=1
@@ -488,14 +488,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1750 0 1 {name=l127 lab=pinj}
 C {devices/lab_pin.sym} -20 1780 0 0 {name=l128 lab=vi}
-C {devices/lab_pin.sym} 20 1810 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l129 lab=sni}
 C {devices/lab_pin.sym} 20 1780 0 1 {name=l130 lab=vss}
-T {trim current, up to a few uA} 60 1820 0 0 0.2 0.2 {}
+T {trim current, lvt for headroom under the trim amplifier at ff} 60 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1780 0 0 {name=MPD
 L=2
 W=2
@@ -517,7 +517,7 @@ C {devices/lab_pin.sym} 380 1780 0 1 {name=l134 lab=vdd}
 T {trim mirror diode} 420 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1780 0 0 {name=MPI
 L=2
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 740 1750 0 1 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 700 1780 0 0 {name=l136 lab=pinj}
 C {devices/lab_pin.sym} 740 1810 0 1 {name=l137 lab=vcmfb}
 C {devices/lab_pin.sym} 740 1780 0 1 {name=l138 lab=vdd}
-T {adds the trim current to the sink diode} 780 1820 0 0 0.2 0.2 {}
+T {adds twice the trim current to the sink diode} 780 1820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1780 0 0 {name=MP
 L=1
 W=1
@@ -561,3 +561,30 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1440 1750 0 1 {name=l143 lab=vi}
 C {devices/lab_pin.sym} 1440 1810 0 1 {name=l144 lab=vss}
 T {wire load estimate} 1500 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1780 0 0 {name=RNI
+L=133.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 1750 0 1 {name=l145 lab=sni}
+C {devices/lab_pin.sym} 1800 1810 0 1 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 1780 1780 0 0 {name=l147 lab=vss}
+T {150 kOhm, bounds the trim gain as its current grows} 1860 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2000 0 0 {name=RS1
+L=133.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1970 0 1 {name=l148 lab=tail}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=l149 lab=s1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l150 lab=vss}
+T {150 kOhm, the common-mode loop then crosses well under the feedback buffer} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 2000 0 0 {name=RS2
+L=133.2
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 1970 0 1 {name=l151 lab=tail}
+C {devices/lab_pin.sym} 360 2030 0 1 {name=l152 lab=s2}
+C {devices/lab_pin.sym} 340 2000 0 0 {name=l153 lab=vss}
+T {matches RS1} 420 2040 0 0 0.2 0.2 {}

@@ -229,8 +229,8 @@ C {devices/lab_pin.sym} 1820 420 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MFP
 L=4
-W=12
-nf=6
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,11 +245,11 @@ C {devices/lab_pin.sym} 220 610 0 0 {name=l47 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l48 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 640 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {1.5 uA fixed part of the output sink} 240 680 0 0 0.2 0.2 {}
+T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} 240 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=MKP
 L=4
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 540 610 0 0 {name=l51 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l52 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 540 670 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 640 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {0.5 uA common-mode controlled part} 560 680 0 0 0.2 0.2 {}
+T {1 uA common-mode controlled part, as large as the fixed part} 560 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MTN
 L=4
 W=34
@@ -324,8 +324,8 @@ C {devices/lab_pin.sym} 1500 640 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1520 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MFN
 L=4
-W=12
-nf=6
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,11 +340,11 @@ C {devices/lab_pin.sym} 1820 610 0 0 {name=l67 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 1780 640 0 0 {name=l68 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1820 670 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 640 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {1.5 uA fixed part of the output sink} 1840 680 0 0 0.2 0.2 {}
+T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} 1840 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MKN
 L=4
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 220 830 0 0 {name=l71 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 180 860 0 0 {name=l72 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 220 890 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 860 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {0.5 uA common-mode controlled part} 240 900 0 0 0.2 0.2 {}
+T {1 uA common-mode controlled part, as large as the fixed part} 240 900 0 0 0.2 0.2 {}
 C {devices/capa.sym} 520 860 0 0 {name=Cw_xp m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l75 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 520 890 0 0 {name=l76 sig_type=std_logic lab=vss}
