@@ -38,7 +38,7 @@ cload out 0 5p
 * mode on both sides instead.
 .ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
 
-.save v(xdut.outp) v(xdut.outn)
+.save v(xdut.outp) v(xdut.outn) v(xdut.xamp.xcm.vi)
 
 * The sparse solver gives the same figures about 1.4 times faster.
 .option klu
@@ -51,5 +51,6 @@ wrdata cfia_tran.txt v(xdut.outp,xdut.outn)
 * Report the output common mode over the zero-input window
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 meas tran out_cm_v avg out_cm from=40u to=70u
+meas tran cm_trim_v avg v(xdut.xamp.xcm.vi) from=40u to=70u
 .endc
 .end
