@@ -119,6 +119,30 @@ Residual offset read before the prefilter settled
     low, because the level still rises by about 0.1% every 10 us at the end
     of its window.
 
+Common-mode range and margin behind the feedback buffer
+    The fixed fold sinks carried 1.5 uA against a fold current of 1.18 uA a
+    side at ss, so the CMFB could lower the sink by only about 0.24 uA there,
+    and one sample lost its common mode (gain 85.08 on 168b802). The CMFB
+    sensed R2 through buffer_fb and crossed at 0.6 to 1.2 MHz, which gave
+    pm_cmfb 47.9, 53.9 and 44.1 degrees at tt, ss and ff. Degenerating the
+    sense pair alone (100 kOhm: 49.6 degrees at ff) narrowed the range, and
+    gains of 78.6 and 96.8 followed in two samples. The fold sink is now
+    split into a fixed 1 uA and a controlled 1 uA (MFP, MFN, MKP and MKN
+    W = 8 um, L = 4 um). The sense pair has a 1 uA tail with 150 kOhm source
+    degeneration, and the trim integrator carries the nominal share through
+    a low-threshold device with 150 kOhm degeneration, a 1 to 2 mirror and a
+    50 nA tail, so the trim sets the DC point in both directions. Without
+    the degeneration of MNI the trim integrator cost about 15 degrees. The
+    loop now crosses at 0.39 to 0.74 MHz. The stability bench on the
+    extracted cells gives pm_cmfb 56.9, 54.4 and 56.0 degrees (gain margin
+    at least 19.5 dB), and 56.0 to 57.1 degrees over four samples at ff. A
+    common-mode current swept into both outputs is held from -2.0 to
+    +0.25 uA at ss, against about 0 before. cfia_tran over 10 samples gives
+    gains of 98.77 to 101.25 and residual offsets of -7.31 to 4.74 uV as
+    mean and three sigma at every corner (9017033). The output common mode
+    settles about 40 us after pd release, against 30 us before, inside the
+    filter's hold.
+
 Filter
 ------
 
@@ -322,29 +346,14 @@ Open failures
 
 These stand in ``signoff/pending`` and are not mended yet.
 
-Common mode lost in one sample at ss
-    Sample 2 of cfia_tran at ss on the extracted cells gave a gain of 85.08
-    on 168b802, before the filter's source rail was merged, while the other
-    nine lay from 99.11 to 99.99. With the rail (CI on 84fac67) the same
-    sample gives 99.66, so the fault below is hidden, not mended. Its output
-    common mode sits at 0.18 V instead of about 0.43 V, with vcmfb at
-    0.48 V, where the trim sinks MKP and MKN are almost off: in this sample
-    the fixed fold sinks alone exceed the top sources, and the bottom
-    cascodes go into triode. The CMFB's range of about +-0.5 uA per side is
-    too small for that draw. Extraction renumbers devices, so this seed's
-    mismatch differs from that of sample 2 on 58f441f, which gave 98.52.
-    Degenerating the CMFB's sense pair narrows the range further: 200 kOhm
-    with a halved trim tail gave 69.2, 88.7 and 95.2 in three samples, and
-    100 kOhm alone 78.6 and 96.8 in two. A larger CMFB share of the fold
-    sink current is the next attempt.
-
-Common-mode loop behind the slowed feedback buffer
-    The CMFB senses the centre tap of R2 through buffer_fb, whose loops now
-    cross at 1.3 to 1.7 MHz, beside the common-mode loop's crossing of 0.6
-    to 1.2 MHz. The stability bench gives pm_cmfb 47.9, 53.9 and 44.1
-    degrees at tt, ss and ff, against 60.4 degrees at tt before. A 100 kOhm
-    degeneration of the sense pair gives 49.6 degrees at ff, but it narrows
-    the common-mode range (above), so it was not kept.
+Common-mode range at ss
+    At ss the fold carries only 1.18 uA a side, so with 0.62 uA in the fixed
+    sinks the CMFB can remove at most 0.55 uA and holds the common mode for
+    about 0.25 to 0.45 uA of extra sink current per side (a swept
+    common-mode current into both outputs, schematic cells). A smaller fixed
+    share would use up the trim's headroom at ff, where its gate tops out
+    near 0.6 V. The fold current spreads 1 to 2.9 from ss to ff because the
+    top sources less the buffer currents track the bias poorly.
 
 Feedback buffer sinks at a large square
     The R2 ends carry the amplified raw offset as DC, so one end of a
