@@ -372,6 +372,20 @@ Source rail in dropout at 1.62 V
     about 13.5% longer and leaves about 30 mV of triode margin at ff at the
     top of the window. It is not made yet.
 
+    A second attempt (branch rail5 from 00bb81f, commit 188430a, schematic
+    runs) made the replica W = 2 um, the pass W = 3 um, RC 136.7 um and the
+    holding loops' C1 9.8 pF, because the lower triode overdrive sped those
+    loops up to 44.9 degrees at ff. It kept 208 to 276 mV of headroom and 71
+    to 141 mV of pass margin at 1.62 V at tt, ss and ff from -40 C to 85 C,
+    and the rail loop 78.6 degrees and 53.6 dB at ff_lv. The cutoff spanned
+    1519.7 Hz (tt_rhigh) to 2473.6 Hz (ff). It was not merged, because the
+    lower rail takes vcref at ff from 1.451 V to 1.207 V, and ``make levels``
+    at ff then put the holding amplifiers' output cascodes 202 mV and
+    281 mV into triode. At tt with low passives, 85 C and 1.62 V the pass
+    kept only 2 mV of margin, and the replica at ff and 1.98 V sat 150 mV
+    in triode. A wider MPA and MPB in the holding amplifier, to raise their
+    outputs, is the next attempt.
+
 One-sided gains still settling at 300 us
     The transfer bench's three runs each start from an operating point with
     the choppers held, whose gain differs from the chopped one, and the
