@@ -35,6 +35,30 @@ op
 let common_mode_v = (v(outp) + v(outn))/2
 print common_mode_v
 
+* record the source rail's headroom and its devices' margins in mV
+let rail_headroom_mv = 1000*(v(vdd) - v(xfilter.vtr))
+let rail_pass_sat_mv = 1000*(abs(@m.xfilter.xrs.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfilter.xrs.msky130_fd_pr__pfet_01v8[vdsat]))
+let rail_replica_sat_mv = 1000*(abs(@m.xfilter.xrr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfilter.xrr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let rail_sink_sat_mv = 1000*(abs(@m.xfilter.xrn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfilter.xrn.msky130_fd_pr__nfet_01v8[vdsat]))
+let vc_mv = 1000*(v(xfilter.vtr) - v(vcref))
+print rail_headroom_mv rail_pass_sat_mv rail_replica_sat_mv rail_sink_sat_mv vc_mv
+
+* record the triode margin with every gate at the top of the window
+* An input of 2.25 mV puts out and both gm4 inputs 0.225 V above vref, where
+* the triode pairs have the least overdrive.
+alter vsp dc=1.125m
+alter vsn dc=1.125m
+op
+let out_top_v = v(out)
+let triode_top_mv = 1000*(abs(@m.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xfilter.xgm2.xcore.xmt2b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+let triode_gm1_top_mv = 1000*(abs(@m.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vth]) - abs(@m.xfilter.xgm1.xcore.xmt1b.msky130_fd_pr__pfet_01v8_lvt[vds]))
+if triode_gm1_top_mv lt triode_top_mv
+  let triode_top_mv = triode_gm1_top_mv
+end
+print out_top_v triode_top_mv
+alter vsp dc=0
+alter vsn dc=0
+
 * measure unloaded
 ac dec 40 10 100k
 let h = db((v(out) - v(vref))/(v(outp) - v(outn)))
