@@ -23,17 +23,19 @@ xshift p vref nn np p ib_gm1 vdd vss dda
 * triode source rail
 * The triode pairs lose gm per volt of VC as their |vgs| grows, so their
 * sources and wells sit on vtr, which a flipped voltage follower holds at vref
-* plus the |vgs| of one triode device carrying a fixed share of the bias
-* current. VC is referred to vtr through RC. At 1.62 V the rail is in
-* dropout at ss and ff, where the pairs see what they saw from vdd.
+* plus the |vgs| of a replica carrying a fixed share of the bias current. VC is
+* referred to vtr through RC. The replica is twice as wide as a triode device,
+* so the rail sits at least 0.2 V under vdd at 1.62 V and the pass stays
+* saturated. At ff and 1.98 V the replica's own vds runs short instead, which
+* only lowers the rail loop's gain where the headroom is largest.
 * The rx and vtr poles both lie near 250 kHz under about 54 dB of loop gain,
 * and without xcc the rail oscillated at 4.3 MHz and put 1.4 mV of ripple on out.
 xrn rx ib_gm1 vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=16 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ replica current, long against the swing of rx
-xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of one triode device, |vgs| 1.20 to 1.26 V
-xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pass, keeps rx low so the replica stays saturated
+xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the triode devices' current density, |vgs| 1.00 to 1.08 V
+xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ saturated down to 0.2 V of headroom, yet weak enough to keep rx low
 xcr vtr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF rail decoupling
 xcc rx vtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 $ 0.6 pF Miller, splits the rx and vtr poles
-xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=118.4 $ VC = I RC, centres the cutoff between ss at 1.62 V and ff at 1.98 V
+xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=137.9 $ VC = I RC, centres the cutoff between tt with high passives and ff at 1.98 V
 
 * integrator and follower
 * The second pair of the integrator is gated off, which halves the current

@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1060 660 0 0 {name=l72 lab=vcm}
 C {devices/lab_pin.sym} 1100 690 0 1 {name=l73 lab=os}
 C {devices/lab_pin.sym} 1100 660 0 1 {name=l74 lab=vss}
 T {cascode, equalises the mirror drains} 1140 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 660 0 0 {name=C1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 660 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 630 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1440 690 0 1 {name=l76 lab=out}
-T {6.3 pF, dominant pole of the loop, 55 deg at ff} 1500 700 0 0 0.2 0.2 {}
+T {9.8 pF, dominant pole of the loop, 57 deg at ff with the lower triode overdrive} 1500 700 0 0 0.2 0.2 {}
