@@ -86,7 +86,7 @@ xfrr frx fvref fvtr fvtr sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd
 xfrs fvtr frg vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfcr fvtr 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 xfcc frx fvtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32
-xfrc vcref fvtr 0 sky130_fd_pr__res_high_po_0p35 L=137.9
+xfrc vcref fvtr 0 sky130_fd_pr__res_high_po_0p35 L=136.7
 xgm1 fp fout vdd vdd fa vcref ib_gm1 vdd 0 fvtr ha1 ga1 hb1 gb1 gm4_open
 xgm2 fa fout fa fout fout vcref ib_gm2 vdd 0 fvtr ha2 ga2 hb2 gb2 gm4_open
 xc1a fa 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 xbias pd ib_in ib_fb ib_fc ib_cm ib_gm1 ib_gm2 vcref vdd 0 bias
 vsense ib_gm1 load 0
-xrc vcref vdd 0 sky130_fd_pr__res_high_po_0p35 L=137.9
+xrc vcref vdd 0 sky130_fd_pr__res_high_po_0p35 L=136.7
 xload load load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdin ib_in ib_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdfb ib_fb ib_fb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,7 +18,7 @@ vramp vddr 0 pwl(0 0 100u {vdd})
 vpdr pdr 0 pwl(0 0 100u {vdd} 120u {vdd} 120.002u 0)
 xbiasr pdr rb_in rb_fb rb_fc rb_cm rb_gm1 rb_gm2 rcref vddr 0 bias
 vsenser rb_gm1 loadr 0
-xrcr rcref vddr 0 sky130_fd_pr__res_high_po_0p35 L=137.9
+xrcr rcref vddr 0 sky130_fd_pr__res_high_po_0p35 L=136.7
 xloadr loadr loadr 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrin rb_in rb_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrfb rb_fb rb_fb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -35,7 +35,7 @@ xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58
 xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ saturated down to 0.2 V of headroom, yet weak enough to keep rx low
 xcr vtr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF rail decoupling
 xcc rx vtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 $ 0.6 pF Miller, splits the rx and vtr poles
-xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=137.9 $ VC = I RC, centres the cutoff between tt with high passives and ff at 1.98 V
+xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=136.7 $ VC = I RC, centres the cutoff between tt with high passives and ff at 1.98 V
 
 * integrator and follower
 * The second pair of the integrator is gated off, which halves the current
