@@ -139,9 +139,23 @@ Common-mode range and margin behind the feedback buffer
     common-mode current swept into both outputs is held from -2.0 to
     +0.25 uA at ss, against about 0 before. cfia_tran over 10 samples gives
     gains of 98.77 to 101.25 and residual offsets of -7.31 to 4.74 uV as
-    mean and three sigma at every corner (9017033). The output common mode
-    settles about 40 us after pd release, against 30 us before, inside the
-    filter's hold.
+    mean and three sigma at every corner (9017033).
+
+Wake-up slowed by the common-mode trim's start-up
+    With the trim carrying half of the fold sink, the function bench at ss
+    gave a wake-up of 1003.8 us against the 1000 us limit (803 us before).
+    A probe of the same deck showed why. The trim node starts from ground at
+    pd release and its 50 nA tail slews 3 pF at about 17 mV/us, so until it
+    reached its 0.58 V the sinks were short, the output common mode sat at
+    1.03 V and the differential output at 270 mV. The 20 MOhm prefilter
+    charged to 248 mV and still held 125 mV when the hold ended at 115 us,
+    and the filter overshot to 119 mV against 100 mV. The trim tail is now
+    about 150 nA (MJT L = 4 um instead of 12 um), with 1 MOhm in each source
+    of its pair (RJ1 and RJ2) to keep the trim's gm, and so its zero, where
+    it was. A 150 nA tail without them left pm_cmfb at 42.4 degrees at ss.
+    With them the stability bench gives pm_cmfb of at least 53.6 degrees at
+    tt, ss and ff (schematic), and the function bench at ss a wake-up of
+    791.3 us.
 
 Filter
 ------

@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 840 1270 0 0 {name=l103 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load estimate} 870 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MJT
-L=12
+L=4
 W=0.42
 nf=1
 mult=1
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l106 lab=pbias}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l107 lab=tj}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l108 lab=vdd}
-T {about 50 nA tail, which sets both the trim zero and the start-up slew} 60 1600 0 0 0.2 0.2 {}
+T {about 150 nA tail: the start-up slew of the trim, with its gm held by RJ1 and RJ2} 60 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1560 0 0 {name=MJ1
 L=4
 W=2
@@ -411,7 +411,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1530 0 1 {name=l109 lab=tj}
+C {devices/lab_pin.sym} 380 1530 0 1 {name=l109 lab=sj1}
 C {devices/lab_pin.sym} 340 1560 0 0 {name=l110 lab=sense}
 C {devices/lab_pin.sym} 380 1590 0 1 {name=l111 lab=kj}
 C {devices/lab_pin.sym} 380 1560 0 1 {name=l112 lab=tj}
@@ -430,7 +430,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 1530 0 1 {name=l113 lab=tj}
+C {devices/lab_pin.sym} 740 1530 0 1 {name=l113 lab=sj2}
 C {devices/lab_pin.sym} 700 1560 0 0 {name=l114 lab=vocm}
 C {devices/lab_pin.sym} 740 1590 0 1 {name=l115 lab=vi}
 C {devices/lab_pin.sym} 740 1560 0 1 {name=l116 lab=tj}
@@ -588,3 +588,21 @@ C {devices/lab_pin.sym} 360 1970 0 1 {name=l151 lab=tail}
 C {devices/lab_pin.sym} 360 2030 0 1 {name=l152 lab=s2}
 C {devices/lab_pin.sym} 340 2000 0 0 {name=l153 lab=vss}
 T {matches RS1} 420 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2240 0 0 {name=RJ1
+L=888
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 2210 0 1 {name=l901 lab=tj}
+C {devices/lab_pin.sym} 0 2270 0 1 {name=l902 lab=sj1}
+C {devices/lab_pin.sym} -20 2240 0 0 {name=l903 lab=vss}
+T {about 1 MOhm, keeps the trim gm of a 50 nA tail while the tail slews three times faster} 60 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 2240 0 0 {name=RJ2
+L=888
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 2210 0 1 {name=l904 lab=tj}
+C {devices/lab_pin.sym} 360 2270 0 1 {name=l905 lab=sj2}
+C {devices/lab_pin.sym} 340 2240 0 0 {name=l906 lab=vss}
+T {matches RJ1} 420 2280 0 0 0.2 0.2 {}
