@@ -603,6 +603,15 @@ Drawn cells simulated finger by finger
     hold at 20 us and stops at 700 us, and the function bench co-simulates
     the logic.
 
+Planted fault left without a value at ss
+    In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
+    884 at tt and 362 at ff, but at ss the one-sided gains were 973 and
+    -279, and the transfer post refused gains that were not both positive.
+    The row then had no value at ss, and the fault check did not count the
+    fault as caught. The post now reports gains of either sign, with the
+    asymmetry taken over their magnitudes, so an inverted side fails its row.
+    CI was not rerun after this change.
+
 Trapezoidal ringing in long settling runs
     A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the
     buffer nodes under trapezoidal integration, which corrupted a last-point

@@ -152,7 +152,8 @@ def test_transfer_short_record_fails(tmp_path):
     assert status != 0
 
 
-def test_transfer_inverted_gain_fails(tmp_path):
+def test_transfer_inverted_gain_is_reported(tmp_path):
     transfer_records(tmp_path, 0.0, -100.0, -100.0)
-    status, _ = run_post("transfer.py", tmp_path)
-    assert status != 0
+    status, figures = run_post("transfer.py", tmp_path)
+    assert status == 0
+    assert figures["gain_pos"] < 0 and figures["gain_neg"] < 0

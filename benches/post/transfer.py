@@ -1,7 +1,7 @@
 """One-sided channel gains from the zero-input output."""
 
 import _common
-from shrewchop.measure import MeasureError, finite, load_wrdata, window_mean
+from shrewchop.measure import finite, load_wrdata, window_mean
 
 RECORDS = ("zero", "pos", "neg")
 
@@ -27,9 +27,9 @@ def measure():
     # Take each gain from the zero-input output
     positive = finite("gain_pos", (levels["pos"] - levels["zero"]) / arguments.level)
     negative = finite("gain_neg", (levels["zero"] - levels["neg"]) / arguments.level)
-    if positive <= 0 or negative <= 0:
-        raise MeasureError(f"one-sided gains {positive:.6g} and {negative:.6g} are not both positive")
-    asymmetry = 200 * abs(positive - negative) / (positive + negative)
+    # Report a gain of either sign, so that a channel that inverts one side
+    # fails its rows instead of leaving them without a value
+    asymmetry = 200 * abs(positive - negative) / (abs(positive) + abs(negative))
 
     _common.report({
         "gain_pos": positive,
