@@ -49,31 +49,30 @@ The four drawn cells (chopper, buffer_in, buffer_fb and the R1/R2 array) are
 simulated from their Magic layouts, extracted with capacitance, and every
 other block from its schematic (transistor level, with junction areas and
 estimated wire loads). The figures come from one whole run of
-`signoff run signoff/shrewchop.toml` in CI on commit 84fac67, which ended in
+`signoff run signoff/shrewchop.toml` in CI on commit 0b6c53d, which ended in
 SIGNOFF FAIL, at the typical corner (tt, 1.8 V, 27 °C) unless the row says
-otherwise. Rows over a mismatch run give the mean plus or minus three
-sigma, or the worst sample where every sample must hold. In that run the
-operating point of mismatch sample 8 at ss converged in neither cfia_tran
-nor chain_tran, and its transient fallback ran past the benches' time
-bounds, so the four rows of those benches have no value at ss; the figures
-below for them leave that sample out. Rows marked "extracted" depend on the
-drawn cells. Rows that are not met stand in `signoff/pending`.
+otherwise. Every transistor row of the specification was met at tt, ss and
+ff. The spec group stayed open only for the rows that wait for the model and
+the logic, and the fault check failed (see below). Rows over a mismatch run
+give the mean plus or minus three sigma, or the worst sample where every
+sample must hold. Rows marked "extracted" depend on the drawn cells. Rows
+that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Bench | Status |
 |---|---|---|---|---|
 | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz (extracted) | noise | met at every corner |
-| Residual input offset, 10 samples | within ±10 µV | -4.44 to 1.48 µV (extracted) | cfia_tran | met at tt and ff (-4.02 to 1.18 µV); no value at ss (nine samples give -6.86 to 4.04 µV) |
-| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.77 to 100.45 (extracted) | cfia_tran | met at tt and ff (100.10 to 101.10); no value at ss (nine samples give 98.83 to 100.40) |
+| Residual input offset, 10 samples | within ±10 µV | -5.76 to 2.50 µV (extracted) | cfia_tran | met at every corner (-7.31 to 4.72 µV at ss) |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.54 to 100.76 (extracted) | cfia_tran | met at every corner (98.78 to 101.26 over all three) |
 | Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
 | Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1562 Hz (ss, 1.98 V) | filter_ac | met |
-| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.008 mV p-p | chain_tran | met at tt and ff; no value at ss (seven samples at most 0.021 mV) |
-| Offset at out, 8 samples | within ±25 mV | -6.6 to 5.7 mV (worst samples) | chain_tran | met at tt and ff; no value at ss (seven samples from -11.0 to 5.2 mV) |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 700 µs | function | met at every corner (803 µs at ss) |
-| Supply current | at most 200 µA at tt | 78.4 µA | function | met |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | under 0.016 mV p-p | chain_tran | met at every corner (0.0157 mV at ff) |
+| Offset at out, 8 samples | within ±25 mV | within -9.6 to 13.3 mV over all three corners | chain_tran | met at every corner (read at 500 µs) |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | see ss | function | met at every corner (791.3 µs at ss, 560.7 µs at ff) |
+| Supply current | at most 200 µA at tt | 77.5 µA | function | met |
 | Power-down current at 85 °C, ff | at most 1 µA | 0.18 µA (ff) | powerdown | met |
 | Channel gain after ready, every corner | 96 to 104 | 99.86 (extracted) | function | met at every corner (100.25 at ss, 100.77 at ff) |
-| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 99.48 and 99.54, 0.07% apart (extracted) | transfer | met at every corner (0.22% at ff) |
-| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 44.1° least, CMFB at ff | stability | not met at ff for the CMFB; every other loop 51.5° or more |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | from 99.19 to 100.90 over the corners, at most 0.13% apart (extracted) | transfer | met at every corner |
+| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff (CMFB 53.6° at ff) | stability | met at every corner |
 | Gain margin of every loop (project rows) | at least 10 dB | 11.7 dB least, buffer_in at ff | stability | met at every corner |
 | Bias start-up from pd release | at most 50 µs | 0.24 µs | startup | met at every corner |
 | Chop phase edges lost over a supply ramp and two pd releases (project row) | 0 | 0 | clock | met at every corner |
@@ -95,8 +94,11 @@ drawn cell also has its own configuration (`signoff/chopper.toml`,
 alone, and passes DRC and LVS there. A swapped feedback-modulator phase
 (`tests/faults/cfia_feedback_phase.patch`) and a misjoined chopper track
 (`tests/faults/chopper_bp_column.patch`) are planted in copies of the project
-by the sign-off's fault check, and are caught by the one-sided gain row and
-by LVS.
+by the sign-off's fault check. The chopper fault is caught by LVS. In CI on
+0b6c53d the feedback-phase fault drove the one-sided gain far out of its
+window at tt and ff, but the transfer post refused the negative gain it gave
+at ss, so the fault check failed. The post now reports gains of either sign,
+and CI has not been run since.
 
 ![Wake-up and step response](doc/function_tt.png)
 
@@ -140,8 +142,8 @@ runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the CI run of commit 84fac67 took about 48 minutes (2512 s in the
-spec group of the channel's sign-off and 339 s in the planted fault's rerun
+On 8 cores the CI run of commit 0b6c53d took about 34 minutes (1599 s in the
+spec group of the channel's sign-off and 333 s in the planted fault's rerun
 of the transfer bench), above the 30-minute aim. The extracted drawn cells
 simulate finger by finger, and the mismatch runs of cfia_tran (30 runs) and
 chain_tran (24 runs) take most of the time. The function bench co-simulates
