@@ -65,13 +65,13 @@ that are not met stand in `signoff/pending`.
 | Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.54 to 100.76 (extracted) | cfia_tran | met at every corner (98.78 to 101.26 over all three) |
 | Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
 | Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1562 Hz (ss, 1.98 V) | filter_ac | met |
-| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | under 0.016 mV p-p | chain_tran | met at every corner (0.0157 mV at ff) |
-| Offset at out, 8 samples | within ±25 mV | within -9.6 to 13.3 mV over all three corners | chain_tran | met at every corner (read at 500 µs) |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | see ss | function | met at every corner (791.3 µs at ss, 560.7 µs at ff) |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.0070 mV p-p | chain_tran | met at every corner (0.0157 mV at ff) |
+| Offset at out, 8 samples, read at 500 µs | within ±25 mV | -8.55 to 11.95 mV | chain_tran | met at every corner (-9.57 to 13.26 mV at ss) |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 699.3 µs | function | met at every corner (791.3 µs at ss) |
 | Supply current | at most 200 µA at tt | 77.5 µA | function | met |
 | Power-down current at 85 °C, ff | at most 1 µA | 0.18 µA (ff) | powerdown | met |
 | Channel gain after ready, every corner | 96 to 104 | 99.86 (extracted) | function | met at every corner (100.25 at ss, 100.77 at ff) |
-| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | from 99.19 to 100.90 over the corners, at most 0.13% apart (extracted) | transfer | met at every corner |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.18 and 100.13, 0.05% apart (extracted) | transfer | met at every corner (0.13% at ss) |
 | Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff (CMFB 53.6° at ff) | stability | met at every corner |
 | Gain margin of every loop (project rows) | at least 10 dB | 11.7 dB least, buffer_in at ff | stability | met at every corner |
 | Bias start-up from pd release | at most 50 µs | 0.24 µs | startup | met at every corner |
