@@ -610,7 +610,7 @@ Planted fault left without a value at ss
     The row then had no value at ss, and the fault check did not count the
     fault as caught. The post now reports gains of either sign, with the
     asymmetry taken over their magnitudes, so an inverted side fails its row.
-    CI was not rerun after this change.
+    In CI on 52a1251 the fault check catches it.
 
 Trapezoidal ringing in long settling runs
     A 1.5 ms settling transient left a 0.5 mV step-to-step ringing on the

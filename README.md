@@ -94,11 +94,11 @@ drawn cell also has its own configuration (`signoff/chopper.toml`,
 alone, and passes DRC and LVS there. A swapped feedback-modulator phase
 (`tests/faults/cfia_feedback_phase.patch`) and a misjoined chopper track
 (`tests/faults/chopper_bp_column.patch`) are planted in copies of the project
-by the sign-off's fault check. The chopper fault is caught by LVS. In CI on
-0b6c53d the feedback-phase fault drove the one-sided gain far out of its
-window at tt and ff, but the transfer post refused the negative gain it gave
-at ss, so the fault check failed. The post now reports gains of either sign,
-and CI has not been run since.
+by the sign-off's fault check, and are caught by the one-sided gain row and
+by LVS (CI on 52a1251). The channel's figures above come from 0b6c53d;
+52a1251 changes only the transfer bench's post and the documents, and its run
+ended in SIGNOFF OPEN, with only the rows that wait for the model and the
+logic open.
 
 ![Wake-up and step response](doc/function_tt.png)
 
@@ -142,9 +142,10 @@ runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the CI run of commit 0b6c53d took about 34 minutes (1599 s in the
-spec group of the channel's sign-off and 333 s in the planted fault's rerun
-of the transfer bench), above the 30-minute aim. The extracted drawn cells
+On 8 cores the CI run of commit 52a1251 took about 43 minutes (2060 s in the
+spec group of the channel's sign-off and 457 s in the planted fault's rerun
+of the transfer bench; 0b6c53d took about 34 minutes),
+above the 30-minute aim. The extracted drawn cells
 simulate finger by finger, and the mismatch runs of cfia_tran (30 runs) and
 chain_tran (24 runs) take most of the time. The function bench co-simulates
 the sequencer's netlist in Icarus, about 10 minutes a corner.
