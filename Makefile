@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic layout signoff test levels crossings clean
+.PHONY: all netlists logic layout pictures signoff test levels crossings clean
 
 all: netlists logic layout
 
@@ -23,15 +23,25 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem
 	@test -s $@
 
 # Draw the core cells in Magic
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUT_SCRIPTS := $(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@
+
+# Draw the layout pictures of doc/ from the built GDS
+PYTHON_EXE ?= python3
+PICTURES := $(patsubst layout/%.tcl,doc/layout_%.png,$(LAYOUT_SCRIPTS))
+
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # Synthesise the sequencer and netlist it for ngspice
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
