@@ -79,3 +79,8 @@ crossings: all
 	-signoff sim benches/crossings.toml function --corner ss --at hold_cycles=5,15 -j 2 --out build/crossings/hold | tee build/crossings/hold.log
 	-signoff sim benches/crossings.toml function --corner ss,ff --at vin=2m --at vref_level=0.34,0.36 -j 4 --out build/crossings/full_scale | tee build/crossings/full_scale.log
 	-signoff sim benches/crossings.toml rewake --corner tt,ss,ff -j 3 --out build/crossings/rewake | tee build/crossings/rewake.log
+
+# Place and route the sequencer into build/flow, outside make all
+.PHONY: flow
+flow:
+	bash scripts/flow_sequencer.sh
