@@ -41,7 +41,9 @@ xdemod_hi x_hi x_hi n5 n6 phihi phibhi vdd vss chopper
 xsink_hi in_hi in_hi n7 n8 phihi phibhi vdd vss chopper
 
 * The sparse solver gives the same figures about 1.4 times faster.
-.option klu
+* Keep reltol at 1e-4 here, because at the channel benches' 1e-3 the edge
+* times that set duty and skew move by up to 0.8 ns.
+.option klu reltol=1e-4
 
 .control
 set num_threads=1
