@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Input buffer} 40 20 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 40 100 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} 40 130 0 0 {name=p2 lab=inn}
-C {devices/iopin.sym} 40 160 0 0 {name=p3 lab=ra}
-C {devices/iopin.sym} 40 190 0 0 {name=p4 lab=rb}
-C {devices/ipin.sym} 40 220 0 0 {name=p5 lab=ka}
-C {devices/ipin.sym} 40 250 0 0 {name=p6 lab=kb}
-C {devices/iopin.sym} 40 280 0 0 {name=p7 lab=xp}
-C {devices/iopin.sym} 40 310 0 0 {name=p8 lab=xn}
-C {devices/ipin.sym} 40 340 0 0 {name=p9 lab=ibias}
-C {devices/iopin.sym} 40 370 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} 40 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB0
+T {Input buffer} -200 -100 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 1180 220 0 1 {name=p1 lab=inp}
+C {devices/ipin.sym} 3180 220 0 1 {name=p2 lab=inn}
+C {devices/iopin.sym} 2400 330 0 0 {name=p3 lab=ra}
+C {devices/iopin.sym} 4400 330 0 0 {name=p4 lab=rb}
+C {devices/ipin.sym} 780 220 0 0 {name=p5 lab=ka}
+C {devices/ipin.sym} 2780 220 0 0 {name=p6 lab=kb}
+C {devices/iopin.sym} 2400 150 0 0 {name=p7 lab=xp}
+C {devices/iopin.sym} 4400 150 0 0 {name=p8 lab=xn}
+C {devices/ipin.sym} -160 250 0 0 {name=p9 lab=ibias}
+C {devices/iopin.sym} -160 0 0 1 {name=p10 lab=vdd}
+C {devices/iopin.sym} -160 640 0 1 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MB0
 L=8
 W=2
 nf=2
@@ -30,12 +30,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {1 uA diode, long for low sink noise} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MB1
+T {1 uA diode, long for low sink noise} -30 390 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 340 0 0 {name=MB1
 L=8
 W=2
 nf=2
@@ -49,12 +45,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 540 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1 uA into the tail diode} 560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MB2
+T {1 uA into the tail diode} 250 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 120 0 0 {name=MB2
 L=2
 W=8
 nf=1
@@ -68,12 +60,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 230 0 0 {name=l9 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 860 170 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {tail diode, 0.09 V overdrive for ss headroom} 880 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MTA
+T {tail diode, 0.09 V overdrive for ss headroom} 250 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 100 0 0 {name=MTA
 L=2
 W=48
 nf=6
@@ -87,12 +75,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {6 uA tail, leaves the input pair 0.3 V above its loads} 1200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=MIA1
+T {6 uA tail, leaves the input pair 0.3 V above its loads} 910 132 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 220 0 0 {name=MIA1
 L=2
 W=80
 nf=8
@@ -106,12 +90,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l17 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l18 sig_type=std_logic lab=ka}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l19 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 1500 200 0 0 {name=l20 sig_type=std_logic lab=taila}
-T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MIA2
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 850 252 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 220 0 1 {name=MIA2
 L=2
 W=80
 nf=8
@@ -125,12 +105,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l21 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l22 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l23 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l24 sig_type=std_logic lab=taila}
-T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MLA1
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1110 252 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 380 0 1 {name=MLA1
 L=2
 W=4
 nf=1
@@ -144,12 +120,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 390 0 0 {name=l25 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 180 420 0 0 {name=l26 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l27 sig_type=std_logic lab=foota1}
-C {devices/lab_pin.sym} 220 420 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {small load, its mirror pole far above the loop} 240 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 420 0 0 {name=MLA2
+T {small load, its mirror pole far above the loop} 870 420 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 380 0 0 {name=MLA2
 L=2
 W=4
 nf=1
@@ -163,30 +135,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 390 0 0 {name=l29 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l30 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 540 450 0 0 {name=l31 sig_type=std_logic lab=foota2}
-C {devices/lab_pin.sym} 540 420 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {small load, its mirror pole far above the loop} 560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 420 0 0 {name=RLA1
+T {small load, its mirror pole far above the loop} 1095 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 480 0 1 {name=RLA1
 L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 840 390 0 0 {name=l33 sig_type=std_logic lab=foota1}
-C {devices/lab_pin.sym} 840 450 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 870 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1160 420 0 0 {name=RLA2
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 850 520 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 480 0 0 {name=RLA2
 L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1160 390 0 0 {name=l36 sig_type=std_logic lab=foota2}
-C {devices/lab_pin.sym} 1160 450 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 420 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 1190 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MFA
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 1115 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MFA
 L=2
 W=24
 nf=1
@@ -200,12 +162,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 450 0 0 {name=l39 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 1460 420 0 0 {name=l40 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1500 390 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1500 420 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {3 uA second-stage load, moves the output pole above the loop} 1520 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=MDA
+T {3 uA second-stage load, moves the output pole above the loop} 1590 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 380 0 0 {name=MDA
 L=2
 W=12
 nf=1
@@ -219,25 +177,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 390 0 0 {name=l43 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 1780 420 0 0 {name=l44 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 1820 450 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 420 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {second stage at the load density, no systematic offset} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 640 0 0 {name=RZA
+T {second stage at the load density, no systematic offset} 1590 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1420 300 2 0 {name=RZA
 L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l47 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l48 sig_type=std_logic lab=zeroa}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {29 kOhm, Miller zero just past 1/gm of the second stage} 230 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 640 0 0 {name=CCA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 610 0 0 {name=l50 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 520 670 0 0 {name=l51 sig_type=std_logic lab=zeroa}
-T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 550 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 640 0 0 {name=MPA
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 1400 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=CCA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 1560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 240 0 0 {name=MPA
 L=1
 W=20
 nf=1
@@ -251,12 +200,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 610 0 0 {name=l52 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l53 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 860 670 0 0 {name=l54 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 860 640 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {5 uA weak inversion, doubles the follower gain into R1/2} 880 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 640 0 0 {name=MSA
+T {5 uA weak inversion, doubles the follower gain into R1/2} 2050 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 420 0 0 {name=MSA
 L=8
 W=10
 nf=10
@@ -270,12 +215,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 610 0 0 {name=l56 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1140 640 0 0 {name=l57 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1180 670 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {5 uA R1-end sink, 0.24 V overdrive for low noise} 1200 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 860 0 0 {name=MTB
+T {5 uA R1-end sink, 0.24 V overdrive for low noise} 2050 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 100 0 0 {name=MTB
 L=2
 W=48
 nf=6
@@ -289,12 +230,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 890 0 0 {name=l66 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 500 860 0 0 {name=l67 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l68 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 860 0 0 {name=l69 sig_type=std_logic lab=vdd}
-T {6 uA tail, leaves the input pair 0.3 V above its loads} 560 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=MIB1
+T {6 uA tail, leaves the input pair 0.3 V above its loads} 2910 132 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 220 0 0 {name=MIB1
 L=2
 W=80
 nf=8
@@ -308,12 +245,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 890 0 0 {name=l70 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 820 860 0 0 {name=l71 sig_type=std_logic lab=kb}
-C {devices/lab_pin.sym} 860 830 0 0 {name=l72 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 860 860 0 0 {name=l73 sig_type=std_logic lab=tailb}
-T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 880 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 860 0 0 {name=MIB2
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 2850 252 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 220 0 1 {name=MIB2
 L=2
 W=80
 nf=8
@@ -327,12 +260,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 890 0 0 {name=l74 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1140 860 0 0 {name=l75 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1180 830 0 0 {name=l76 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1180 860 0 0 {name=l77 sig_type=std_logic lab=tailb}
-T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1200 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 860 0 0 {name=MLB1
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 3110 252 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 380 0 1 {name=MLB1
 L=2
 W=4
 nf=1
@@ -346,12 +275,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l78 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 1460 860 0 0 {name=l79 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 1500 890 0 0 {name=l80 sig_type=std_logic lab=footb1}
-C {devices/lab_pin.sym} 1500 860 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {small load, its mirror pole far above the loop} 1520 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 860 0 0 {name=MLB2
+T {small load, its mirror pole far above the loop} 2870 420 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 380 0 0 {name=MLB2
 L=2
 W=4
 nf=1
@@ -365,30 +290,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l82 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1780 860 0 0 {name=l83 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 1820 890 0 0 {name=l84 sig_type=std_logic lab=footb2}
-C {devices/lab_pin.sym} 1820 860 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {small load, its mirror pole far above the loop} 1840 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 1080 0 0 {name=RLB1
+T {small load, its mirror pole far above the loop} 3095 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 480 0 1 {name=RLB1
 L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 1050 0 0 {name=l86 sig_type=std_logic lab=footb1}
-C {devices/lab_pin.sym} 200 1110 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 1080 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 230 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 1080 0 0 {name=RLB2
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 2850 520 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3060 480 0 0 {name=RLB2
 L=44.4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 520 1050 0 0 {name=l89 sig_type=std_logic lab=footb2}
-C {devices/lab_pin.sym} 520 1110 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 1080 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 550 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 3115 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MFB
 L=2
 W=24
 nf=1
@@ -402,12 +317,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1110 0 0 {name=l92 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 820 1080 0 0 {name=l93 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 860 1050 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1080 0 0 {name=l95 sig_type=std_logic lab=vdd}
-T {3 uA second-stage load, moves the output pole above the loop} 880 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1080 0 0 {name=MDB
+T {3 uA second-stage load, moves the output pole above the loop} 3590 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 380 0 0 {name=MDB
 L=2
 W=12
 nf=1
@@ -421,25 +332,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 1050 0 0 {name=l96 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 1140 1080 0 0 {name=l97 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1180 1110 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 1080 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {second stage at the load density, no systematic offset} 1200 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1480 1080 0 0 {name=RZB
+T {second stage at the load density, no systematic offset} 3590 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3420 300 2 0 {name=RZB
 L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1480 1050 0 0 {name=l100 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1480 1110 0 0 {name=l101 sig_type=std_logic lab=zerob}
-C {devices/lab_pin.sym} 1460 1080 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {29 kOhm, Miller zero just past 1/gm of the second stage} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1050 0 0 {name=l103 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 1800 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
-T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 1830 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 3400 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 200 0 0 {name=CCB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 3560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3960 240 0 0 {name=MPB
 L=1
 W=20
 nf=1
@@ -453,12 +355,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l105 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 180 1300 0 0 {name=l106 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=l107 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 220 1300 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {5 uA weak inversion, doubles the follower gain into R1/2} 240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=MSB
+T {5 uA weak inversion, doubles the follower gain into R1/2} 4050 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 420 0 0 {name=MSB
 L=8
 W=10
 nf=10
@@ -472,8 +370,156 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1270 0 0 {name=l109 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 500 1300 0 0 {name=l110 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 540 1330 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1300 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {5 uA R1-end sink, 0.24 V overdrive for low noise} 560 1340 0 0 0.2 0.2 {}
+T {5 uA R1-end sink, 0.24 V overdrive for low noise} 4050 425 0 0 0.2 0.2 {}
+N -160 250 20 250 {}
+N 20 250 20 310 {}
+N -20 340 -40 340 {}
+N -40 250 -40 340 {}
+N -40 340 -40 580 {}
+N 140 340 120 340 {}
+N 120 340 120 580 {}
+N 180 150 180 200 {}
+N 180 200 180 310 {}
+N 140 120 120 120 {}
+N 120 50 120 120 {}
+N 120 120 120 200 {}
+N 120 200 180 200 {}
+N 20 370 20 640 {}
+N 20 340 40 340 {}
+N 40 340 40 640 {}
+N 180 370 180 640 {}
+N 180 340 200 340 {}
+N 200 340 200 640 {}
+N 180 90 180 0 {}
+N 180 120 200 120 {}
+N 200 120 200 0 {}
+N 980 70 980 0 {}
+N 980 100 1000 100 {}
+N 1000 100 1000 0 {}
+N 940 100 920 100 {}
+N 920 100 920 50 {}
+N 980 130 980 160 {}
+N 900 190 900 160 {}
+N 900 160 1060 160 {}
+N 1060 160 1060 190 {}
+N 900 220 920 220 {}
+N 920 220 920 160 {}
+N 1060 220 1040 220 {}
+N 1040 220 1040 160 {}
+N 780 220 860 220 {}
+N 1100 220 1180 220 {}
+N 900 250 900 350 {}
+N 1060 250 1060 350 {}
+N 940 380 1020 380 {}
+N 980 380 980 300 {}
+N 980 300 900 300 {}
+N 900 410 900 450 {}
+N 1060 410 1060 450 {}
+N 900 510 900 640 {}
+N 1060 510 1060 640 {}
+N 920 480 940 480 {}
+N 940 480 940 640 {}
+N 1040 480 1020 480 {}
+N 1020 480 1020 640 {}
+N 900 380 880 380 {}
+N 880 380 880 640 {}
+N 1060 380 1080 380 {}
+N 1080 380 1080 640 {}
+N 1520 70 1520 0 {}
+N 1520 100 1540 100 {}
+N 1540 100 1540 0 {}
+N 1480 100 1460 100 {}
+N 1460 100 1460 50 {}
+N 1520 130 1520 350 {}
+N 1520 410 1520 640 {}
+N 1520 380 1540 380 {}
+N 1540 380 1540 640 {}
+N 1060 330 1420 330 {}
+N 1420 330 1420 380 {}
+N 1420 380 1480 380 {}
+N 1420 270 1420 230 {}
+N 1420 170 1420 150 {}
+N 1420 150 1520 150 {}
+N 1440 300 1460 300 {}
+N 1460 300 1460 640 {}
+N 1520 240 1940 240 {}
+N 1980 270 1980 390 {}
+N 1980 450 1980 640 {}
+N 1980 240 2000 240 {}
+N 2000 240 2000 420 {}
+N 1980 420 2000 420 {}
+N 2000 420 2000 640 {}
+N 1940 420 1920 420 {}
+N 1920 420 1920 580 {}
+N 1980 210 1980 150 {}
+N 1980 150 2400 150 {}
+N 1980 330 2400 330 {}
+N 2980 70 2980 0 {}
+N 2980 100 3000 100 {}
+N 3000 100 3000 0 {}
+N 2940 100 2920 100 {}
+N 2920 100 2920 50 {}
+N 2980 130 2980 160 {}
+N 2900 190 2900 160 {}
+N 2900 160 3060 160 {}
+N 3060 160 3060 190 {}
+N 2900 220 2920 220 {}
+N 2920 220 2920 160 {}
+N 3060 220 3040 220 {}
+N 3040 220 3040 160 {}
+N 2780 220 2860 220 {}
+N 3100 220 3180 220 {}
+N 2900 250 2900 350 {}
+N 3060 250 3060 350 {}
+N 2940 380 3020 380 {}
+N 2980 380 2980 300 {}
+N 2980 300 2900 300 {}
+N 2900 410 2900 450 {}
+N 3060 410 3060 450 {}
+N 2900 510 2900 640 {}
+N 3060 510 3060 640 {}
+N 2920 480 2940 480 {}
+N 2940 480 2940 640 {}
+N 3040 480 3020 480 {}
+N 3020 480 3020 640 {}
+N 2900 380 2880 380 {}
+N 2880 380 2880 640 {}
+N 3060 380 3080 380 {}
+N 3080 380 3080 640 {}
+N 3520 70 3520 0 {}
+N 3520 100 3540 100 {}
+N 3540 100 3540 0 {}
+N 3480 100 3460 100 {}
+N 3460 100 3460 50 {}
+N 3520 130 3520 350 {}
+N 3520 410 3520 640 {}
+N 3520 380 3540 380 {}
+N 3540 380 3540 640 {}
+N 3060 330 3420 330 {}
+N 3420 330 3420 380 {}
+N 3420 380 3480 380 {}
+N 3420 270 3420 230 {}
+N 3420 170 3420 150 {}
+N 3420 150 3520 150 {}
+N 3440 300 3460 300 {}
+N 3460 300 3460 640 {}
+N 3520 240 3940 240 {}
+N 3980 270 3980 390 {}
+N 3980 450 3980 640 {}
+N 3980 240 4000 240 {}
+N 4000 240 4000 420 {}
+N 3980 420 4000 420 {}
+N 4000 420 4000 640 {}
+N 3940 420 3920 420 {}
+N 3920 420 3920 580 {}
+N 3980 210 3980 150 {}
+N 3980 150 4400 150 {}
+N 3980 330 4400 330 {}
+N 120 50 3460 50 {}
+N -40 580 3920 580 {}
+N -160 0 3540 0 {}
+N -160 640 4000 640 {}
+C {devices/lab_wire.sym} 950 160 0 0 {name=l1 sig_type=std_logic lab=taila}
+C {devices/lab_wire.sym} 1520 190 3 0 {name=l2 sig_type=std_logic lab=gatea}
+C {devices/lab_wire.sym} 2950 160 0 0 {name=l3 sig_type=std_logic lab=tailb}
+C {devices/lab_wire.sym} 3520 190 3 0 {name=l4 sig_type=std_logic lab=gateb}
