@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Feedback buffer} 40 20 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 40 100 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} 40 130 0 0 {name=p2 lab=inn}
-C {devices/iopin.sym} 40 160 0 0 {name=p3 lab=ra}
-C {devices/iopin.sym} 40 190 0 0 {name=p4 lab=rb}
-C {devices/ipin.sym} 40 220 0 0 {name=p5 lab=ka}
-C {devices/ipin.sym} 40 250 0 0 {name=p6 lab=kb}
-C {devices/iopin.sym} 40 280 0 0 {name=p7 lab=xp}
-C {devices/iopin.sym} 40 310 0 0 {name=p8 lab=xn}
-C {devices/ipin.sym} 40 340 0 0 {name=p9 lab=ibias}
-C {devices/iopin.sym} 40 370 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} 40 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB0
+T {Feedback buffer} -200 -100 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 1760 220 0 1 {name=p1 lab=inp}
+C {devices/ipin.sym} 3960 220 0 1 {name=p2 lab=inn}
+C {devices/iopin.sym} 3000 330 0 0 {name=p3 lab=ra}
+C {devices/iopin.sym} 5200 330 0 0 {name=p4 lab=rb}
+C {devices/ipin.sym} 1280 220 0 0 {name=p5 lab=ka}
+C {devices/ipin.sym} 3480 220 0 0 {name=p6 lab=kb}
+C {devices/iopin.sym} 3000 150 0 0 {name=p7 lab=xp}
+C {devices/iopin.sym} 5200 150 0 0 {name=p8 lab=xn}
+C {devices/ipin.sym} -160 250 0 0 {name=p9 lab=ibias}
+C {devices/iopin.sym} -160 0 0 1 {name=p10 lab=vdd}
+C {devices/iopin.sym} -160 720 0 1 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MB0
 L=8
 W=4
 nf=4
@@ -30,12 +30,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {1 uA diode, long for low sink noise} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MB1
+T {1 uA diode, long for low sink noise} -30 390 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 340 0 0 {name=MB1
 L=8
 W=4
 nf=4
@@ -49,12 +45,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 540 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {1 uA into the tail diode} 560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MB3
+T {1 uA into the tail diode} 250 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 120 0 0 {name=MB3
 L=2
 W=8
 nf=1
@@ -68,12 +60,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 230 0 0 {name=l9 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 860 170 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {1 uA into the cascode diode} 880 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 200 0 0 {name=MB4
+T {1 uA into the cascode diode} 650 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 380 0 0 {name=MB4
 L=2
 W=2
 nf=1
@@ -87,21 +75,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 170 0 0 {name=l13 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1180 230 0 0 {name=l15 sig_type=std_logic lab=rcasc}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {sink cascode replica at 1 uA} 1200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1480 200 0 0 {name=RCS
+T {sink cascode replica at 1 uA} 650 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 580 500 0 0 {name=RCS
 L=178.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1480 170 0 0 {name=l17 sig_type=std_logic lab=rcasc}
-C {devices/lab_pin.sym} 1480 230 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {200 kOhm gives the sinks 0.2 V at 1 uA, 0.16 V at ss} 1510 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MB2
+T {200 kOhm gives the sinks 0.2 V at 1 uA, 0.16 V at ss} 605 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 120 0 0 {name=MB2
 L=2
 W=8
 nf=1
@@ -115,12 +96,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l20 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l21 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {tail diode, 0.09 V overdrive for ss headroom} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=MTA
+T {tail diode, 0.09 V overdrive for ss headroom} 250 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MTA
 L=2
 W=16
 nf=2
@@ -134,12 +111,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 450 0 0 {name=l24 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 180 420 0 0 {name=l25 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 420 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {2 uA tail, 2x the diode} 240 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 420 0 0 {name=MIA1
+T {2 uA tail, 2x the diode} 1450 132 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 220 0 0 {name=MIA1
 L=2
 W=0.5
 nf=1
@@ -153,12 +126,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 450 0 0 {name=l28 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l29 sig_type=std_logic lab=ka}
-C {devices/lab_pin.sym} 540 390 0 0 {name=l30 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 540 420 0 0 {name=l31 sig_type=std_logic lab=taila}
-T {flipped gate under 6 fF, offset and noise divided by the gain} 560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 420 0 0 {name=MIA2
+T {flipped gate under 6 fF, offset and noise divided by the gain} 1350 252 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 220 0 1 {name=MIA2
 L=2
 W=0.5
 nf=1
@@ -172,12 +141,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 450 0 0 {name=l32 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l33 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 860 390 0 0 {name=l34 sig_type=std_logic lab=taila}
-C {devices/lab_pin.sym} 860 420 0 0 {name=l35 sig_type=std_logic lab=taila}
-T {flipped gate under 6 fF, offset and noise divided by the gain} 880 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 420 0 0 {name=MLA1
+T {flipped gate under 6 fF, offset and noise divided by the gain} 1690 252 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 380 0 1 {name=MLA1
 L=4
 W=2
 nf=1
@@ -191,12 +156,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 390 0 0 {name=l36 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 1140 420 0 0 {name=l37 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 1180 450 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 420 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {1 uA load} 1200 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 420 0 0 {name=MLA2
+T {1 uA load} 1370 420 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 380 0 0 {name=MLA2
 L=4
 W=2
 nf=1
@@ -210,12 +171,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 390 0 0 {name=l40 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 1460 420 0 0 {name=l41 sig_type=std_logic lab=mirrora}
-C {devices/lab_pin.sym} 1500 450 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 420 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {1 uA load} 1520 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=MFA
+T {1 uA load} 1675 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MFA
 L=2
 W=32
 nf=4
@@ -229,12 +186,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 450 0 0 {name=l44 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 1780 420 0 0 {name=l45 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1820 390 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 420 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MDA
+T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 2190 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 380 0 0 {name=MDA
 L=4
 W=8
 nf=4
@@ -248,25 +201,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 610 0 0 {name=l48 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l49 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 640 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {second stage at the load density, no systematic offset} 240 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 640 0 0 {name=RZA
+T {second stage at the load density, no systematic offset} 2190 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 300 2 0 {name=RZA
 L=88.83
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 520 610 0 0 {name=l52 sig_type=std_logic lab=drivea}
-C {devices/lab_pin.sym} 520 670 0 0 {name=l53 sig_type=std_logic lab=zeroa}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {100 kOhm moves the Miller zero left} 550 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 640 0 0 {name=CCA model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 610 0 0 {name=l55 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 840 670 0 0 {name=l56 sig_type=std_logic lab=zeroa}
-T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 870 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 640 0 0 {name=MPA
+T {100 kOhm moves the Miller zero left} 1950 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=CCA model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 2160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 240 0 0 {name=MPA
 L=2
 W=20
 nf=1
@@ -280,12 +224,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 610 0 0 {name=l57 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 1140 640 0 0 {name=l58 sig_type=std_logic lab=gatea}
-C {devices/lab_pin.sym} 1180 670 0 0 {name=l59 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {1.5 uA weak inversion, long for output resistance at x} 1200 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 640 0 0 {name=MCA
+T {1.5 uA weak inversion, long for output resistance at x} 2650 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 400 0 0 {name=MCA
 L=2
 W=4
 nf=1
@@ -299,12 +239,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 610 0 0 {name=l61 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 1460 640 0 0 {name=l62 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l63 sig_type=std_logic lab=sinka}
-C {devices/lab_pin.sym} 1500 640 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {sink cascode, keeps the R2-end conductance far below 1/R2} 1520 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MSA
+T {sink cascode, keeps the R2-end conductance far below 1/R2} 2650 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 540 0 0 {name=MSA
 L=8
 W=6
 nf=6
@@ -318,12 +254,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 610 0 0 {name=l65 sig_type=std_logic lab=sinka}
-C {devices/lab_pin.sym} 1780 640 0 0 {name=l66 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1820 670 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 640 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {1.5 uA R2-end sink, 0.12 V overdrive under its cascode} 1840 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 860 0 0 {name=MTB
+T {1.5 uA R2-end sink, 0.12 V overdrive under its cascode} 2650 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 100 0 0 {name=MTB
 L=2
 W=16
 nf=2
@@ -337,12 +269,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 890 0 0 {name=l75 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1140 860 0 0 {name=l76 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1180 830 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 860 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {2 uA tail, 2x the diode} 1200 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 860 0 0 {name=MIB1
+T {2 uA tail, 2x the diode} 3650 132 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 220 0 0 {name=MIB1
 L=2
 W=0.5
 nf=1
@@ -356,12 +284,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 890 0 0 {name=l79 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 1460 860 0 0 {name=l80 sig_type=std_logic lab=kb}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l81 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1500 860 0 0 {name=l82 sig_type=std_logic lab=tailb}
-T {flipped gate under 6 fF, offset and noise divided by the gain} 1520 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 860 0 0 {name=MIB2
+T {flipped gate under 6 fF, offset and noise divided by the gain} 3550 252 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 220 0 1 {name=MIB2
 L=2
 W=0.5
 nf=1
@@ -375,12 +299,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 890 0 0 {name=l83 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1780 860 0 0 {name=l84 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l85 sig_type=std_logic lab=tailb}
-C {devices/lab_pin.sym} 1820 860 0 0 {name=l86 sig_type=std_logic lab=tailb}
-T {flipped gate under 6 fF, offset and noise divided by the gain} 1840 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=MLB1
+T {flipped gate under 6 fF, offset and noise divided by the gain} 3890 252 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 380 0 1 {name=MLB1
 L=4
 W=2
 nf=1
@@ -394,12 +314,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1050 0 0 {name=l87 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 180 1080 0 0 {name=l88 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 220 1110 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 1080 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {1 uA load} 240 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1080 0 0 {name=MLB2
+T {1 uA load} 3570 420 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3820 380 0 0 {name=MLB2
 L=4
 W=2
 nf=1
@@ -413,12 +329,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1050 0 0 {name=l91 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 500 1080 0 0 {name=l92 sig_type=std_logic lab=mirrorb}
-C {devices/lab_pin.sym} 540 1110 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1080 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {1 uA load} 560 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1080 0 0 {name=MFB
+T {1 uA load} 3875 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 100 0 0 {name=MFB
 L=2
 W=32
 nf=4
@@ -432,12 +344,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1110 0 0 {name=l95 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 820 1080 0 0 {name=l96 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 860 1050 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1080 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 880 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1080 0 0 {name=MDB
+T {4 uA second-stage load, so the pass gate does not slew into the larger Miller capacitor} 4390 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 380 0 0 {name=MDB
 L=4
 W=8
 nf=4
@@ -451,25 +359,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 1050 0 0 {name=l99 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 1140 1080 0 0 {name=l100 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1180 1110 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 1080 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {second stage at the load density, no systematic offset} 1200 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1480 1080 0 0 {name=RZB
+T {second stage at the load density, no systematic offset} 4390 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4220 300 2 0 {name=RZB
 L=88.83
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1480 1050 0 0 {name=l103 sig_type=std_logic lab=driveb}
-C {devices/lab_pin.sym} 1480 1110 0 0 {name=l104 sig_type=std_logic lab=zerob}
-C {devices/lab_pin.sym} 1460 1080 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {100 kOhm moves the Miller zero left} 1510 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1080 0 0 {name=CCB model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1050 0 0 {name=l106 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 1800 1110 0 0 {name=l107 sig_type=std_logic lab=zerob}
-T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 1830 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MPB
+T {100 kOhm moves the Miller zero left} 4150 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 200 0 0 {name=CCB model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 4360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 240 0 0 {name=MPB
 L=2
 W=20
 nf=1
@@ -483,12 +382,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l108 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 180 1300 0 0 {name=l109 sig_type=std_logic lab=gateb}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=l110 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 220 1300 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {1.5 uA weak inversion, long for output resistance at x} 240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1300 0 0 {name=MCB
+T {1.5 uA weak inversion, long for output resistance at x} 4850 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 400 0 0 {name=MCB
 L=2
 W=4
 nf=1
@@ -502,12 +397,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1270 0 0 {name=l112 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 500 1300 0 0 {name=l113 sig_type=std_logic lab=vcasc}
-C {devices/lab_pin.sym} 540 1330 0 0 {name=l114 sig_type=std_logic lab=sinkb}
-C {devices/lab_pin.sym} 540 1300 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {sink cascode, keeps the R2-end conductance far below 1/R2} 560 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=MSB
+T {sink cascode, keeps the R2-end conductance far below 1/R2} 4850 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 540 0 0 {name=MSB
 L=8
 W=6
 nf=6
@@ -521,8 +412,169 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1270 0 0 {name=l116 sig_type=std_logic lab=sinkb}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l117 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 860 1330 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1300 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {1.5 uA R2-end sink, 0.12 V overdrive under its cascode} 880 1340 0 0 0.2 0.2 {}
+T {1.5 uA R2-end sink, 0.12 V overdrive under its cascode} 4850 545 0 0 0.2 0.2 {}
+N -160 250 20 250 {}
+N 20 250 20 310 {}
+N -20 340 -40 340 {}
+N -40 250 -40 340 {}
+N -40 340 -40 660 {}
+N 140 340 120 340 {}
+N 120 340 120 660 {}
+N 180 150 180 200 {}
+N 180 200 180 310 {}
+N 140 120 120 120 {}
+N 120 50 120 120 {}
+N 120 120 120 200 {}
+N 120 200 180 200 {}
+N 540 120 520 120 {}
+N 520 120 520 50 {}
+N 580 150 580 350 {}
+N 540 380 520 380 {}
+N 520 300 520 380 {}
+N 520 380 520 620 {}
+N 520 300 580 300 {}
+N 580 410 580 470 {}
+N 580 530 580 720 {}
+N 560 500 540 500 {}
+N 540 500 540 720 {}
+N 580 90 580 0 {}
+N 580 120 600 120 {}
+N 600 120 600 0 {}
+N 580 380 600 380 {}
+N 600 380 600 720 {}
+N 20 370 20 720 {}
+N 20 340 40 340 {}
+N 40 340 40 720 {}
+N 180 370 180 720 {}
+N 180 340 200 340 {}
+N 200 340 200 720 {}
+N 180 90 180 0 {}
+N 180 120 200 120 {}
+N 200 120 200 0 {}
+N 1520 70 1520 0 {}
+N 1520 100 1540 100 {}
+N 1540 100 1540 0 {}
+N 1480 100 1460 100 {}
+N 1460 100 1460 50 {}
+N 1520 130 1520 160 {}
+N 1400 190 1400 160 {}
+N 1400 160 1640 160 {}
+N 1640 160 1640 190 {}
+N 1400 220 1420 220 {}
+N 1420 220 1420 160 {}
+N 1640 220 1620 220 {}
+N 1620 220 1620 160 {}
+N 1280 220 1360 220 {}
+N 1680 220 1760 220 {}
+N 1400 250 1400 350 {}
+N 1640 250 1640 350 {}
+N 1440 380 1600 380 {}
+N 1520 380 1520 300 {}
+N 1520 300 1400 300 {}
+N 1400 410 1400 720 {}
+N 1640 410 1640 720 {}
+N 1400 380 1380 380 {}
+N 1380 380 1380 720 {}
+N 1640 380 1660 380 {}
+N 1660 380 1660 720 {}
+N 2120 70 2120 0 {}
+N 2120 100 2140 100 {}
+N 2140 100 2140 0 {}
+N 2080 100 2060 100 {}
+N 2060 100 2060 50 {}
+N 2120 130 2120 350 {}
+N 2120 410 2120 720 {}
+N 2120 380 2140 380 {}
+N 2140 380 2140 720 {}
+N 1640 330 2020 330 {}
+N 2020 330 2020 380 {}
+N 2020 380 2080 380 {}
+N 2020 270 2020 230 {}
+N 2020 170 2020 150 {}
+N 2020 150 2120 150 {}
+N 2040 300 2060 300 {}
+N 2060 300 2060 720 {}
+N 2120 240 2540 240 {}
+N 2580 270 2580 370 {}
+N 2580 430 2580 510 {}
+N 2580 570 2580 720 {}
+N 2580 240 2600 240 {}
+N 2600 240 2600 400 {}
+N 2580 400 2600 400 {}
+N 2600 400 2600 540 {}
+N 2580 540 2600 540 {}
+N 2600 540 2600 720 {}
+N 2540 400 2500 400 {}
+N 2500 400 2500 620 {}
+N 2540 540 2520 540 {}
+N 2520 540 2520 660 {}
+N 2580 210 2580 150 {}
+N 2580 150 3000 150 {}
+N 2580 330 3000 330 {}
+N 3720 70 3720 0 {}
+N 3720 100 3740 100 {}
+N 3740 100 3740 0 {}
+N 3680 100 3660 100 {}
+N 3660 100 3660 50 {}
+N 3720 130 3720 160 {}
+N 3600 190 3600 160 {}
+N 3600 160 3840 160 {}
+N 3840 160 3840 190 {}
+N 3600 220 3620 220 {}
+N 3620 220 3620 160 {}
+N 3840 220 3820 220 {}
+N 3820 220 3820 160 {}
+N 3480 220 3560 220 {}
+N 3880 220 3960 220 {}
+N 3600 250 3600 350 {}
+N 3840 250 3840 350 {}
+N 3640 380 3800 380 {}
+N 3720 380 3720 300 {}
+N 3720 300 3600 300 {}
+N 3600 410 3600 720 {}
+N 3840 410 3840 720 {}
+N 3600 380 3580 380 {}
+N 3580 380 3580 720 {}
+N 3840 380 3860 380 {}
+N 3860 380 3860 720 {}
+N 4320 70 4320 0 {}
+N 4320 100 4340 100 {}
+N 4340 100 4340 0 {}
+N 4280 100 4260 100 {}
+N 4260 100 4260 50 {}
+N 4320 130 4320 350 {}
+N 4320 410 4320 720 {}
+N 4320 380 4340 380 {}
+N 4340 380 4340 720 {}
+N 3840 330 4220 330 {}
+N 4220 330 4220 380 {}
+N 4220 380 4280 380 {}
+N 4220 270 4220 230 {}
+N 4220 170 4220 150 {}
+N 4220 150 4320 150 {}
+N 4240 300 4260 300 {}
+N 4260 300 4260 720 {}
+N 4320 240 4740 240 {}
+N 4780 270 4780 370 {}
+N 4780 430 4780 510 {}
+N 4780 570 4780 720 {}
+N 4780 240 4800 240 {}
+N 4800 240 4800 400 {}
+N 4780 400 4800 400 {}
+N 4800 400 4800 540 {}
+N 4780 540 4800 540 {}
+N 4800 540 4800 720 {}
+N 4740 400 4700 400 {}
+N 4700 400 4700 620 {}
+N 4740 540 4720 540 {}
+N 4720 540 4720 660 {}
+N 4780 210 4780 150 {}
+N 4780 150 5200 150 {}
+N 4780 330 5200 330 {}
+N 120 50 4260 50 {}
+N -40 660 4720 660 {}
+N 520 620 4700 620 {}
+N -160 0 4340 0 {}
+N -160 720 4800 720 {}
+C {devices/lab_wire.sym} 1490 160 0 0 {name=l1 sig_type=std_logic lab=taila}
+C {devices/lab_wire.sym} 3690 160 0 0 {name=l2 sig_type=std_logic lab=tailb}
