@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {devices/ipin.sym} -400 -30 0 0 {name=p2 lab=inn}
-C {devices/opin.sym} -400 -60 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -400 -90 0 0 {name=p4 lab=ibias}
-C {devices/ipin.sym} -400 -120 0 0 {name=p5 lab=vbc}
-C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=vcm}
-C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 -210 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MT
+T {Holding buffer} -1000 -120 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -1000 240 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} 640 240 0 1 {name=p2 lab=inn}
+C {devices/opin.sym} 1500 580 0 0 {name=p3 lab=out}
+C {devices/ipin.sym} -1000 380 0 0 {name=p4 lab=ibias}
+C {devices/ipin.sym} -1000 460 0 0 {name=p5 lab=vbc}
+C {devices/ipin.sym} -1000 600 0 0 {name=p6 lab=vcm}
+C {devices/iopin.sym} -1000 0 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} -1000 1160 0 1 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -20 380 0 0 {name=MT
 L=8
 W=1
 nf=1
@@ -26,12 +27,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 1100 0 0 1 {name=l4 lab=vss}
-T {tail, 0.5 uA} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M1
+T {tail, 0.5 uA} 20 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -180 240 0 0 {name=M1
 L=10
 W=60
 nf=1
@@ -45,12 +42,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 -30 0 1 {name=l5 lab=f1}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l6 lab=inp}
-C {devices/lab_pin.sym} 1460 30 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l8 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 1500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M2
+T {input near vdd, 600 um2 for 0.2 mV} -210 290 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 240 0 1 {name=M2
 L=10
 W=60
 nf=1
@@ -64,30 +57,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l9 lab=f2}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l10 lab=inn}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l12 lab=vss}
-T {input near vdd, 600 um2 for 0.2 mV} 1860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 220 0 0 {name=R1
+T {input near vdd, 600 um2 for 0.2 mV} 210 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -160 100 0 1 {name=R1
 L=1000
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 190 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 0 250 0 1 {name=l14 lab=f1}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l15 lab=vss}
-T {930 k top load, matches better than a PMOS source} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 220 0 0 {name=R2
+T {930 k top load, matches better than a PMOS source} -190 70 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 100 0 0 {name=R2
 L=1000
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 360 190 0 1 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 360 250 0 1 {name=l17 lab=f2}
-C {devices/lab_pin.sym} 340 220 0 0 {name=l18 lab=vss}
-T {930 k top load, matches better than a PMOS source} 420 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 220 0 0 {name=M3
+T {930 k top load, matches better than a PMOS source} 190 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 520 0 1 {name=M3
 L=20
 W=16
 nf=1
@@ -101,12 +84,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 250 0 1 {name=l19 lab=k}
-C {devices/lab_pin.sym} 700 220 0 0 {name=l20 lab=vbc}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l21 lab=f1}
-C {devices/lab_pin.sym} 740 220 0 1 {name=l22 lab=vdd}
-T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} 780 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 220 0 0 {name=M4
+T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} -610 515 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 520 0 0 {name=M4
 L=20
 W=16
 nf=1
@@ -120,12 +99,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 250 0 1 {name=l23 lab=out}
-C {devices/lab_pin.sym} 1060 220 0 0 {name=l24 lab=vbc}
-C {devices/lab_pin.sym} 1100 190 0 1 {name=l25 lab=f2}
-C {devices/lab_pin.sym} 1100 220 0 1 {name=l26 lab=vdd}
-T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} 1140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M5a
+T {folding cascode, 320 um2 so its Vt error through R stays near 0.05 mV} 610 515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 760 0 1 {name=M5a
 L=20
 W=1
 nf=1
@@ -139,12 +114,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 410 0 1 {name=l35 lab=ks}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l36 lab=k}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l37 lab=ksb}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l38 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=M5b
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} -610 755 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 860 0 1 {name=M5b
 L=20
 W=1
 nf=1
@@ -158,12 +129,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 410 0 1 {name=l39 lab=ksb}
-C {devices/lab_pin.sym} 340 440 0 0 {name=l40 lab=k}
-C {devices/lab_pin.sym} 380 470 0 1 {name=l41 lab=ksc}
-C {devices/lab_pin.sym} 380 440 0 1 {name=l42 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 420 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=M5c
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} -610 855 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 960 0 1 {name=M5c
 L=20
 W=1
 nf=1
@@ -177,12 +144,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 410 0 1 {name=l43 lab=ksc}
-C {devices/lab_pin.sym} 700 440 0 0 {name=l44 lab=k}
-C {devices/lab_pin.sym} 740 470 0 1 {name=l45 lab=ksd}
-C {devices/lab_pin.sym} 740 440 0 1 {name=l46 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 780 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=M5d
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} -610 955 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 1060 0 1 {name=M5d
 L=20
 W=1
 nf=1
@@ -196,12 +159,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 410 0 1 {name=l47 lab=ksd}
-C {devices/lab_pin.sym} 1060 440 0 0 {name=l48 lab=k}
-C {devices/lab_pin.sym} 1100 470 0 1 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 1100 440 0 1 {name=l50 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 1140 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=M6a
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} -610 1055 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 760 0 0 {name=M6a
 L=20
 W=1
 nf=1
@@ -215,12 +174,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1460 410 0 1 {name=l51 lab=os}
-C {devices/lab_pin.sym} 1420 440 0 0 {name=l52 lab=k}
-C {devices/lab_pin.sym} 1460 470 0 1 {name=l53 lab=osb}
-C {devices/lab_pin.sym} 1460 440 0 1 {name=l54 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 1500 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=M6b
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 610 755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 860 0 0 {name=M6b
 L=20
 W=1
 nf=1
@@ -234,12 +189,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 410 0 1 {name=l55 lab=osb}
-C {devices/lab_pin.sym} 1780 440 0 0 {name=l56 lab=k}
-C {devices/lab_pin.sym} 1820 470 0 1 {name=l57 lab=osc}
-C {devices/lab_pin.sym} 1820 440 0 1 {name=l58 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 1860 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M6c
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 610 855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=M6c
 L=20
 W=1
 nf=1
@@ -253,12 +204,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 1 {name=l59 lab=osc}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l60 lab=k}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l61 lab=osd}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l62 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 60 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 660 0 0 {name=M6d
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 610 955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1060 0 0 {name=M6d
 L=20
 W=1
 nf=1
@@ -272,12 +219,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 630 0 1 {name=l63 lab=osd}
-C {devices/lab_pin.sym} 340 660 0 0 {name=l64 lab=k}
-C {devices/lab_pin.sym} 380 690 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 380 660 0 1 {name=l66 lab=vss}
-T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 420 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 660 0 0 {name=M7
+T {quarter of L = 80, W = 1 keeps k 0.3 V under the fold at ss} 610 1055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -480 640 0 1 {name=M7
 L=2
 W=2
 nf=1
@@ -291,12 +234,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 630 0 1 {name=l67 lab=k}
-C {devices/lab_pin.sym} 700 660 0 0 {name=l68 lab=vcm}
-C {devices/lab_pin.sym} 740 690 0 1 {name=l69 lab=ks}
-C {devices/lab_pin.sym} 740 660 0 1 {name=l70 lab=vss}
-T {cascode, equalises the mirror drains} 780 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=M8
+T {cascode, equalises the mirror drains} -610 635 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 640 0 0 {name=M8
 L=2
 W=2
 nf=1
@@ -310,12 +249,96 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 630 0 1 {name=l71 lab=out}
-C {devices/lab_pin.sym} 1060 660 0 0 {name=l72 lab=vcm}
-C {devices/lab_pin.sym} 1100 690 0 1 {name=l73 lab=os}
-C {devices/lab_pin.sym} 1100 660 0 1 {name=l74 lab=vss}
-T {cascode, equalises the mirror drains} 1140 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 660 0 0 {name=C1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 630 0 1 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 1440 690 0 1 {name=l76 lab=out}
-T {6.3 pF, dominant pole of the loop, 55 deg at ff} 1500 700 0 0 0.2 0.2 {}
+T {cascode, equalises the mirror drains} 610 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 500 0 0 {name=C1 model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
+T {6.3 pF, dominant pole of the loop, 55 deg at ff} 1290 500 0 0 0.2 0.2 {}
+N -160 70 -160 0 {}
+N 160 70 160 0 {}
+N -160 130 -160 160 {}
+N -160 160 -160 210 {}
+N 160 130 160 160 {}
+N 160 160 160 210 {}
+N -160 270 -160 300 {}
+N -160 300 0 300 {}
+N 0 300 160 300 {}
+N 160 300 160 270 {}
+N 0 300 0 350 {}
+N -140 100 -140 240 {}
+N -160 240 -140 240 {}
+N -140 240 -140 440 {}
+N -140 440 0 440 {}
+N 140 100 140 240 {}
+N 160 240 140 240 {}
+N 140 240 140 460 {}
+N 140 460 20 460 {}
+N 20 460 0 460 {}
+N 0 410 0 440 {}
+N 0 440 0 460 {}
+N 0 460 0 1160 {}
+N 0 380 20 380 {}
+N 20 380 20 460 {}
+N -160 160 -500 160 {}
+N -500 160 -500 490 {}
+N -500 550 -500 610 {}
+N -500 670 -500 730 {}
+N -500 790 -500 830 {}
+N -500 890 -500 930 {}
+N -500 990 -500 1030 {}
+N -500 1090 -500 1160 {}
+N -500 520 -520 520 {}
+N -520 520 -520 0 {}
+N -500 640 -520 640 {}
+N -500 760 -520 760 {}
+N -520 640 -520 760 {}
+N -500 860 -520 860 {}
+N -520 760 -520 860 {}
+N -500 960 -520 960 {}
+N -520 860 -520 960 {}
+N -500 1060 -520 1060 {}
+N -520 960 -520 1060 {}
+N -520 1060 -520 1160 {}
+N -460 760 -460 860 {}
+N -460 860 -460 960 {}
+N -460 960 -460 1060 {}
+N 160 160 500 160 {}
+N 500 160 500 490 {}
+N 500 550 500 610 {}
+N 500 670 500 730 {}
+N 500 790 500 830 {}
+N 500 890 500 930 {}
+N 500 990 500 1030 {}
+N 500 1090 500 1160 {}
+N 500 520 520 520 {}
+N 520 520 520 0 {}
+N 500 640 520 640 {}
+N 500 760 520 760 {}
+N 520 640 520 760 {}
+N 500 860 520 860 {}
+N 520 760 520 860 {}
+N 500 960 520 960 {}
+N 520 860 520 960 {}
+N 500 1060 520 1060 {}
+N 520 960 520 1060 {}
+N 520 1060 520 1160 {}
+N 460 760 460 860 {}
+N 460 860 460 960 {}
+N 460 960 460 1060 {}
+N -460 520 460 520 {}
+N -460 640 460 640 {}
+N -500 580 -420 580 {}
+N -420 580 -420 760 {}
+N -460 760 -420 760 {}
+N -420 760 460 760 {}
+N 1160 470 1160 0 {}
+N 500 580 1160 580 {}
+N 1160 580 1500 580 {}
+N 1160 530 1160 580 {}
+N -1000 240 -200 240 {}
+N 200 240 640 240 {}
+N -1000 380 -40 380 {}
+N -1000 460 -440 460 {}
+N -440 460 -440 520 {}
+N -1000 600 -440 600 {}
+N -440 600 -440 640 {}
+N -1000 0 1160 0 {}
+N -1000 1160 520 1160 {}
