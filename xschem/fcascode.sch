@@ -4,22 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {Folded-cascode output stage} 40 20 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 40 100 0 0 {name=p1 lab=xp}
-C {devices/iopin.sym} 40 130 0 0 {name=p2 lab=xn}
-C {devices/iopin.sym} 40 160 0 0 {name=p3 lab=sp}
-C {devices/iopin.sym} 40 190 0 0 {name=p4 lab=sn}
-C {devices/iopin.sym} 40 220 0 0 {name=p5 lab=mp}
-C {devices/iopin.sym} 40 250 0 0 {name=p6 lab=mn}
-C {devices/iopin.sym} 40 280 0 0 {name=p7 lab=np}
-C {devices/iopin.sym} 40 310 0 0 {name=p8 lab=nn}
-C {devices/iopin.sym} 40 340 0 0 {name=p9 lab=outp}
-C {devices/iopin.sym} 40 370 0 0 {name=p10 lab=outn}
-C {devices/ipin.sym} 40 400 0 0 {name=p11 lab=vcmfb}
-C {devices/ipin.sym} 40 430 0 0 {name=p12 lab=ibias}
-C {devices/iopin.sym} 40 460 0 0 {name=p13 lab=vdd}
-C {devices/iopin.sym} 40 490 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB0
+T {Folded-cascode output stage} -2100 -120 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -1900 180 0 1 {name=p1 lab=xp}
+C {devices/iopin.sym} 1900 180 0 0 {name=p2 lab=xn}
+C {devices/iopin.sym} -1900 300 0 1 {name=p3 lab=sp}
+C {devices/iopin.sym} 1900 300 0 0 {name=p4 lab=sn}
+C {devices/iopin.sym} -1900 800 0 1 {name=p5 lab=mp}
+C {devices/iopin.sym} 1900 800 0 0 {name=p6 lab=mn}
+C {devices/iopin.sym} -1900 620 0 1 {name=p7 lab=np}
+C {devices/iopin.sym} 1900 620 0 0 {name=p8 lab=nn}
+C {devices/iopin.sym} -1900 440 0 1 {name=p9 lab=outp}
+C {devices/iopin.sym} 1900 440 0 0 {name=p10 lab=outn}
+C {devices/ipin.sym} -1900 1060 0 0 {name=p11 lab=vcmfb}
+C {devices/ipin.sym} -1900 720 0 0 {name=p12 lab=ibias}
+C {devices/iopin.sym} -2090 0 0 1 {name=p13 lab=vdd}
+C {devices/iopin.sym} -2090 1100 0 1 {name=p14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 230 860 0 0 {name=MB0
 L=4
 W=8
 nf=4
@@ -33,12 +33,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {1 uA diode} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MB1
+T {1 uA diode} 290 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -720 860 0 0 {name=MB1
 L=4
 W=16
 nf=8
@@ -52,12 +48,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 540 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {2 uA into the top diode, large for top-source matching} 560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MB2
+T {2 uA into the top diode, large for top-source matching} -660 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -120 860 0 0 {name=MB2
 L=4
 W=4
 nf=2
@@ -71,12 +63,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 170 0 0 {name=l9 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 860 230 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {0.5 uA into the cascode diode} 880 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=MB3
+T {0.5 uA into the cascode diode} -60 885 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -720 100 0 0 {name=MB3
 L=4
 W=8
 nf=4
@@ -90,21 +78,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 230 0 0 {name=l13 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1180 170 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {top diode, 0.18 V overdrive, 32 um2 so the top sources track the sinks} 1200 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1480 200 0 0 {name=RCP
+T {top diode, 0.18 V overdrive, 32 um2 so the top sources track the sinks} -660 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -100 250 0 0 {name=RCP
 L=538
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1480 170 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 230 0 0 {name=l18 sig_type=std_logic lab=rcp}
-C {devices/lab_pin.sym} 1460 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {600 kOhm at 0.5 uA sets x near vdd - 0.25 V} 1510 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MB4
+T {600 kOhm at 0.5 uA sets x near vdd - 0.25 V} -70 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -120 360 0 0 {name=MB4
 L=2
 W=2
 nf=1
@@ -118,12 +99,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l20 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l21 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l22 sig_type=std_logic lab=rcp}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {cascode replica at 0.5 uA} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 420 0 0 {name=MB5
+T {cascode replica at 0.5 uA} -60 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 670 100 0 1 {name=MB5
 L=4
 W=2
 nf=1
@@ -137,12 +114,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 450 0 0 {name=l24 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 180 420 0 0 {name=l25 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 420 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {0.5 uA into the NMOS cascode diode} 240 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 420 0 0 {name=MB6
+T {0.5 uA into the NMOS cascode diode} 560 125 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 670 540 0 1 {name=MB6
 L=2
 W=2
 nf=1
@@ -156,21 +129,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 390 0 0 {name=l28 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l29 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 540 450 0 0 {name=l30 sig_type=std_logic lab=rcn}
-C {devices/lab_pin.sym} 540 420 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {NMOS cascode replica at 0.5 uA} 560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 420 0 0 {name=RCN
+T {NMOS cascode replica at 0.5 uA} 560 565 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 640 0 0 {name=RCN
 L=268
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 840 390 0 0 {name=l32 sig_type=std_logic lab=rcn}
-C {devices/lab_pin.sym} 840 450 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {300 kOhm at 0.5 uA gives the sinks 0.15 V} 870 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 420 0 0 {name=MTP
+T {300 kOhm at 0.5 uA gives the sinks 0.15 V} 620 685 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1080 100 0 1 {name=MTP
 L=4
 W=34
 nf=17
@@ -184,12 +150,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 450 0 0 {name=l35 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 1140 420 0 0 {name=l36 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1180 390 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 420 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {8.5 uA top source, strong inversion for low noise} 1200 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 420 0 0 {name=MCP
+T {8.5 uA top source, strong inversion for low noise} -1190 65 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1080 360 0 1 {name=MCP
 L=2
 W=64
 nf=8
@@ -203,12 +165,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 450 0 0 {name=l39 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1460 420 0 0 {name=l40 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1500 390 0 0 {name=l41 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1500 420 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {2 uA PMOS cascode, 128 um2 against residual offset} 1520 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 420 0 0 {name=MNP
+T {2 uA PMOS cascode, 128 um2 against residual offset} -1190 325 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1080 540 0 1 {name=MNP
 L=2
 W=64
 nf=8
@@ -222,12 +180,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 390 0 0 {name=l43 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1780 420 0 0 {name=l44 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1820 450 0 0 {name=l45 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 1820 420 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 640 0 0 {name=MFP
+T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} -1190 505 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1080 860 0 1 {name=MFP
 L=4
 W=8
 nf=4
@@ -241,12 +195,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 610 0 0 {name=l47 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 180 640 0 0 {name=l48 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 220 670 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 640 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} 240 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=MKP
+T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} -1190 905 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1160 980 0 1 {name=MKP
 L=4
 W=8
 nf=4
@@ -260,12 +210,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 610 0 0 {name=l51 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l52 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 540 670 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 640 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {1 uA common-mode controlled part, as large as the fixed part} 560 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MTN
+T {1 uA common-mode controlled part, as large as the fixed part} -1310 1005 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 100 0 0 {name=MTN
 L=4
 W=34
 nf=17
@@ -279,12 +225,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 670 0 0 {name=l55 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l56 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 860 610 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 640 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {8.5 uA top source, strong inversion for low noise} 880 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 640 0 0 {name=MCN
+T {8.5 uA top source, strong inversion for low noise} 1190 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 360 0 0 {name=MCN
 L=2
 W=64
 nf=8
@@ -298,12 +240,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 670 0 0 {name=l59 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1140 640 0 0 {name=l60 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1180 610 0 0 {name=l61 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {2 uA PMOS cascode, 128 um2 against residual offset} 1200 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 640 0 0 {name=MNN
+T {2 uA PMOS cascode, 128 um2 against residual offset} 1190 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 540 0 0 {name=MNN
 L=2
 W=64
 nf=8
@@ -317,12 +255,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 610 0 0 {name=l63 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1460 640 0 0 {name=l64 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l65 sig_type=std_logic lab=nn}
-C {devices/lab_pin.sym} 1500 640 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1520 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=MFN
+T {2 uA NMOS cascode, lvt, 128 um2 against residual offset} 1190 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 860 0 0 {name=MFN
 L=4
 W=8
 nf=4
@@ -336,12 +270,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 610 0 0 {name=l67 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 1780 640 0 0 {name=l68 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1820 670 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 640 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} 1840 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 860 0 0 {name=MKN
+T {1 uA fixed part of the output sink, half, so the common mode can move it either way by 1 uA} 1190 905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 980 0 0 {name=MKN
 L=4
 W=8
 nf=4
@@ -355,48 +285,178 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 830 0 0 {name=l71 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 180 860 0 0 {name=l72 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 220 890 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 860 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {1 uA common-mode controlled part, as large as the fixed part} 240 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 860 0 0 {name=Cw_xp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 830 0 0 {name=l75 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 520 890 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {wire load estimate} 550 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 860 0 0 {name=Cw_xn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 830 0 0 {name=l77 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 840 890 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 860 0 0 {name=Cw_sp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 830 0 0 {name=l79 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 1160 890 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 860 0 0 {name=Cw_sn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 830 0 0 {name=l81 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1480 890 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 860 0 0 {name=Cw_mp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l83 sig_type=std_logic lab=mp}
-C {devices/lab_pin.sym} 1800 890 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {wire load estimate} 1830 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1080 0 0 {name=Cw_mn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1050 0 0 {name=l85 sig_type=std_logic lab=mn}
-C {devices/lab_pin.sym} 200 1110 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1080 0 0 {name=Cw_np m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1050 0 0 {name=l87 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 520 1110 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {wire load estimate} 550 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1080 0 0 {name=Cw_nn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 1050 0 0 {name=l89 sig_type=std_logic lab=nn}
-C {devices/lab_pin.sym} 840 1110 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {wire load estimate} 870 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 1080 0 0 {name=Cw_outp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 1050 0 0 {name=l91 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1160 1110 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {wire load estimate} 1190 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 1080 0 0 {name=Cw_outn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1480 1050 0 0 {name=l93 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1480 1110 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire load estimate} 1510 1120 0 0 0.2 0.2 {}
+T {1 uA common-mode controlled part, as large as the fixed part} 1310 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1750 210 0 0 {name=Cw_xp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -1770 215 0 1 0.2 0.2 {}
+C {devices/capa.sym} 1750 210 0 0 {name=Cw_xn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1730 215 0 1 0.2 0.2 {}
+C {devices/capa.sym} -1750 330 0 0 {name=Cw_sp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -1770 335 0 1 0.2 0.2 {}
+C {devices/capa.sym} 1750 330 0 0 {name=Cw_sn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1730 335 0 1 0.2 0.2 {}
+C {devices/capa.sym} -1750 830 0 0 {name=Cw_mp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -1770 835 0 1 0.2 0.2 {}
+C {devices/capa.sym} 1750 830 0 0 {name=Cw_mn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1730 835 0 1 0.2 0.2 {}
+C {devices/capa.sym} -1750 650 0 0 {name=Cw_np m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -1770 655 0 1 0.2 0.2 {}
+C {devices/capa.sym} 1750 650 0 0 {name=Cw_nn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1730 655 0 1 0.2 0.2 {}
+C {devices/capa.sym} -1750 470 0 0 {name=Cw_outp m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} -1770 475 0 1 0.2 0.2 {}
+C {devices/capa.sym} 1750 470 0 0 {name=Cw_outn m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load estimate} 1730 475 0 1 0.2 0.2 {}
+N -1100 70 -1100 0 {}
+N -1100 100 -1120 100 {}
+N -1120 100 -1120 0 {}
+N -1100 130 -1100 180 {}
+N -1100 180 -1750 180 {}
+N -1750 180 -1900 180 {}
+N -1900 300 -1750 300 {}
+N -1750 300 -1100 300 {}
+N -1100 300 -1100 330 {}
+N -1100 360 -1120 360 {}
+N -1120 360 -1120 100 {}
+N -1100 390 -1100 440 {}
+N -1100 440 -1750 440 {}
+N -1750 440 -1900 440 {}
+N -1100 440 -1100 510 {}
+N -1100 540 -1120 540 {}
+N -1120 540 -2050 540 {}
+N -1100 570 -1100 620 {}
+N -1100 620 -1750 620 {}
+N -1750 620 -1900 620 {}
+N -1900 800 -1750 800 {}
+N -1750 800 -1180 800 {}
+N -1180 800 -1100 800 {}
+N -1100 800 -1100 830 {}
+N -1180 800 -1180 950 {}
+N -1100 890 -1100 1100 {}
+N -1100 860 -1120 860 {}
+N -1120 860 -1120 920 {}
+N -1120 920 -1100 920 {}
+N -1180 1010 -1180 1100 {}
+N -1180 980 -1200 980 {}
+N -1200 980 -1200 1040 {}
+N -1200 1040 -1180 1040 {}
+N -1140 980 -1140 1060 {}
+N -1750 240 -2050 240 {}
+N -1750 360 -2050 360 {}
+N -1750 500 -2050 500 {}
+N -1750 680 -2050 680 {}
+N -1750 860 -2050 860 {}
+N -2050 240 -2050 1100 {}
+N 1100 70 1100 0 {}
+N 1100 100 1120 100 {}
+N 1120 100 1120 0 {}
+N 1100 130 1100 180 {}
+N 1100 180 1750 180 {}
+N 1750 180 1900 180 {}
+N 1900 300 1750 300 {}
+N 1750 300 1100 300 {}
+N 1100 300 1100 330 {}
+N 1100 360 1120 360 {}
+N 1120 360 1120 100 {}
+N 1100 390 1100 440 {}
+N 1100 440 1750 440 {}
+N 1750 440 1900 440 {}
+N 1100 440 1100 510 {}
+N 1100 540 1120 540 {}
+N 1120 540 2050 540 {}
+N 1100 570 1100 620 {}
+N 1100 620 1750 620 {}
+N 1750 620 1900 620 {}
+N 1900 800 1750 800 {}
+N 1750 800 1180 800 {}
+N 1180 800 1100 800 {}
+N 1100 800 1100 830 {}
+N 1180 800 1180 950 {}
+N 1100 890 1100 1100 {}
+N 1100 860 1120 860 {}
+N 1120 860 1120 920 {}
+N 1120 920 1100 920 {}
+N 1180 1010 1180 1100 {}
+N 1180 980 1200 980 {}
+N 1200 980 1200 1040 {}
+N 1200 1040 1180 1040 {}
+N 1140 980 1140 1060 {}
+N 1750 240 2050 240 {}
+N 1750 360 2050 360 {}
+N 1750 500 2050 500 {}
+N 1750 680 2050 680 {}
+N 1750 860 2050 860 {}
+N 2050 240 2050 1100 {}
+N -700 70 -700 0 {}
+N -700 100 -680 100 {}
+N -680 100 -680 0 {}
+N -1060 100 -740 100 {}
+N -700 130 -700 160 {}
+N -700 160 -760 160 {}
+N -760 160 -760 100 {}
+N 650 70 650 0 {}
+N 650 100 630 100 {}
+N 630 100 630 0 {}
+N 690 100 1020 100 {}
+N 1020 100 1060 100 {}
+N -700 160 -700 200 {}
+N -700 200 1020 200 {}
+N 1020 200 1020 100 {}
+N -100 220 -100 0 {}
+N -120 250 -200 250 {}
+N -200 250 -200 1100 {}
+N -100 280 -100 330 {}
+N -100 360 -80 360 {}
+N -80 360 -80 0 {}
+N -1060 360 -140 360 {}
+N -100 390 -100 420 {}
+N -100 420 -140 420 {}
+N -140 420 -140 360 {}
+N -100 420 -100 440 {}
+N -100 440 1020 440 {}
+N 1020 440 1020 360 {}
+N 1020 360 1060 360 {}
+N 650 130 650 500 {}
+N 650 500 650 510 {}
+N 690 540 1060 540 {}
+N 650 480 710 480 {}
+N 710 480 710 540 {}
+N 650 500 -1020 500 {}
+N -1020 500 -1020 540 {}
+N -1020 540 -1060 540 {}
+N 650 570 650 610 {}
+N 650 670 650 1100 {}
+N 650 540 630 540 {}
+N 630 540 630 640 {}
+N 630 640 630 1100 {}
+N -700 200 -700 830 {}
+N -100 440 -100 830 {}
+N -700 890 -700 1100 {}
+N -700 860 -680 860 {}
+N -680 860 -680 920 {}
+N -680 920 -700 920 {}
+N -740 860 -760 860 {}
+N -760 860 -760 780 {}
+N -100 890 -100 1100 {}
+N -100 860 -80 860 {}
+N -80 860 -80 920 {}
+N -80 920 -100 920 {}
+N -140 860 -160 860 {}
+N -160 860 -160 780 {}
+N 250 890 250 1100 {}
+N 250 860 270 860 {}
+N 270 860 270 920 {}
+N 270 920 250 920 {}
+N 210 860 190 860 {}
+N 190 860 190 780 {}
+N 250 830 250 780 {}
+N -1060 860 -1040 860 {}
+N -1040 860 -1040 780 {}
+N -1040 780 1040 780 {}
+N 1040 780 1040 860 {}
+N 1040 860 1060 860 {}
+N -1900 720 -1020 720 {}
+N -1020 720 -1020 780 {}
+N -1140 1060 1140 1060 {}
+N -1900 1060 -1140 1060 {}
+N -2090 0 1120 0 {}
+N -2090 1100 2050 1100 {}
