@@ -603,6 +603,88 @@ Drawn cells simulated finger by finger
     hold at 20 us and stops at 700 us, and the function bench co-simulates
     the logic.
 
+Sign-off too long for a 2-core machine
+    The clean-clone CI run of 0c06f09 spent about 14,200 core-seconds in
+    simulation, two hours on 2 cores. Nearly all of it was the transient
+    benches, whose time went into model evaluation: at tt one cfia_tran run
+    spent 38 of its 51 s loading the matrix, over 20,700 Newton iterations
+    on 3,100 accepted and 600 rejected time points, most of them at the
+    edges of the 200 kHz clock in clkgen. The channel's configuration now
+    runs at reltol = 1e-3 in place of 1e-4, which was taken while the old
+    clock lost edges. The transient decks of the channel (cfia_tran,
+    chain_tran, transfer, function) also set chgtol = 1e-13, a tenth of a
+    femtocoulomb against the 20 fF that each clkgen logic net carries, which
+    cut cfia_tran's iterations from 20,700 to 12,500 and its rejected
+    points from 600 to 100. cfia_tran's step limit is 200 ns in place of
+    20 ns, and chain_tran's 250 ns in place of 100 ns, and no record is
+    shorter. The clock bench keeps reltol = 1e-4 by its own option, because
+    at 1e-3 its duty error read 0.79 ns and its skew 0.4 ns against 0.01 ns
+    at 1e-4, with the edge count 0 at both.
+
+    Each bench ran once at both settings (``signoff sim``, drawn cells
+    extracted, other blocks schematic, on 0ce9e26 and its parent). The
+    figures agree as below. The residual offset and gain of the ss samples
+    are the first two samples of the locked mismatch run.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Bench and corner
+         - Figure
+         - reltol 1e-4, old deck
+         - reltol 1e-3, new deck
+       * - cfia_tran, tt nominal
+         - gain, vos_uv
+         - 100.07, -1.559
+         - 100.06, -1.583
+       * - cfia_tran, ss samples 1 and 2
+         - gain
+         - 99.523 to 99.874
+         - 99.519 to 99.861
+       * - cfia_tran, ss samples 1 and 2
+         - vos_uv
+         - -3.148 to 1.771
+         - -3.093 to 1.682
+       * - chain_tran, tt nominal
+         - offset_mv, ripple_mvpp
+         - -0.1394, 6.54e-5
+         - -0.1419, 6.51e-5
+       * - chain_tran, ss samples 1 and 2
+         - offset_mv
+         - -11.240 to 13.441 (3 sigma)
+         - -11.214 to 13.414 (3 sigma)
+       * - chain_tran, ss samples 1 and 2
+         - ripple_mvpp
+         - 0.00114 to 0.00183
+         - 0.00114 to 0.00182
+       * - transfer, tt
+         - gain_pos, gain_neg, asymmetry
+         - 100.18, 100.13, 0.05% (CI on 52a1251)
+         - 100.16, 100.12, 0.046%
+       * - function, tt
+         - gain, wake_us
+         - 99.86, 699.3 (CI on 52a1251)
+         - 99.846, 699.55
+       * - clock, tt
+         - edge error, duty, skew
+         - 0, 0.005 ns, 0.01 ns (CI on 52a1251)
+         - 0, 0.01 ns, 0.01 ns (kept at 1e-4 by its own option)
+       * - stability, noise, filter_ac, tt
+         - every printed figure
+         - as at 1e-3
+         - identical to the printed digits
+       * - startup, powerdown, tt
+         - bias_us, ipd_ua
+         - 0.293, 0.0292
+         - 0.272, 0.0285
+
+    The time of one run on a machine shared with other jobs fell from 91 to
+    25 s (cfia_tran at tt), 136 to 153 s to about 35 s (cfia_tran at ss),
+    189 to about 70 s (chain_tran at tt), 238 to 81 s (chain_tran at ss),
+    746 to 242 s (function at tt) and 349 to 165 s (transfer at tt).
+    The feedback-phase fault now reruns the short model bench in place of
+    the transfer bench.
+
 Planted fault left without a value at ss
     In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
     884 at tt and 362 at ff, but at ss the one-sided gains were 973 and
