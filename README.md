@@ -37,7 +37,7 @@ of a folded-cascode output stage. The design ports the amplifier and filter of
 | inp, inn | input | Thermopile, 0.3 V common mode, ±2 mV full scale |
 | clk | input | 200 kHz clock. It is divided by two, so its duty cycle does not reach the choppers |
 | pd | input | Power-down, active high. It must be high while vdd ramps, because there is no power-on reset |
-| hc0 to hc3 | input | Hold length in chop cycles after pd falls, 5 to 15. The benches use 8 |
+| hc0 to hc3 | input | Hold length in chop cycles after pd falls, 5 to 15. Values under 5 hold for 5 cycles, and a change takes effect at the next phi edge (`doc/sequencer.rst`). The benches use 8 |
 | vref | input | Output reference, 0.34 V to 0.36 V |
 | out | output | vref + 100 (inp - inn), filtered. Load at most 5 pF, with no DC current |
 | ready | output | High once the filter hold has ended |
@@ -113,8 +113,9 @@ open items are listed in `signoff/pending`.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
 command), ngspice (with its XSPICE code models and the Icarus bridge
-`ivlng`), xschem, Yosys (with read_slang built in) and Icarus Verilog, and the
-sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). The function bench runs
+`ivlng`), xschem, Magic, netgen, Yosys (with read_slang built in), Icarus
+Verilog, OpenROAD and OpenSTA (`sta`), the OpenROAD flow scripts under
+`FLOW_HOME`, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). The function bench runs
 the sequencer's synthesised netlist in Icarus beside the transistors of the
 channel. Two commands install the rest:
 
@@ -128,7 +129,9 @@ python3 -m pip install -r requirements.txt
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf schematics into `build/xschem`, synthesises the sequencer onto sky130_fd_sc_hd into `build/logic` (as a SPICE netlist and as an Icarus image with the kit's cell models) and draws the core cells |
-| `make test` | Runs the unit tests of the measurement scripts (`python3 -m pytest -q tests`) |
+| `make test` | Runs the unit tests of the measurement scripts and the model (`python3 -m pytest -q tests`) |
+| `make pictures` | Draws the layout pictures `doc/layout_*.png` from the built GDS |
+| `make flow` | Places and routes the sequencer with the stock OpenROAD flow into `build/flow` (the `flow` bench runs the same script) |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make levels` | Prints the channel's operating point at ss, outside CI (`LEVELS_CORNER=tt` for another corner) |
 | `make crossings` | Runs the block benches at the four corner crossings, the function bench at hold_cycles 5 and 15, the channel at ±2 mV full scale with vref at both ends, and a second wake-up, outside CI |
@@ -155,9 +158,10 @@ the sequencer's netlist in Icarus, about 10 minutes a corner.
 | `layout/` | Magic scripts of the drawn cells, with their plots in `doc/layout_*.png` |
 | `spice/` | Hand-written levels: clkgen, cfia, filter, channel, shrewchop |
 | `rtl/` | The wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/` |
-| `python/shrewchop/` | Waveform measurements used by the post scripts |
+| `flow/` | OpenROAD flow configuration and constraints of the sequencer |
+| `benches/` | ngspice testbenches, with their Python post scripts in `benches/post/`, the model's block decks in `benches/model/` and the sequencer's Icarus testbenches in `benches/logic/` |
+| `python/shrewchop/` | The channel model and the waveform measurements used by the post scripts |
 | `scripts/` | Sequencer synthesis, its conversion to a SPICE netlist, and the plots |
 | `tests/` | Unit tests of the scripts, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Datasheet, sequencer guide, design review and design notes |
