@@ -214,10 +214,15 @@ def step_response(frequency, response, times, resolution=5.0, highest=1e5):
 
 
 def settling_after(times, step, band=0.01):
-    """Time at which a step response stays within band of its final value."""
+    """Time at which a step response stays within band of its final value.
+
+    The last tenth of the record must lie within the band, or the response
+    has not settled.
+    """
+    step = np.asarray(step, dtype=float)
     final = step[-1]
     outside = np.abs(step - final) > band * abs(final)
-    if outside[-1]:
+    if np.any(outside[-max(len(step) // 10, 1):]):
         raise MeasureError("step response not settled at its end")
     if not np.any(outside):
         return float(times[0])
