@@ -79,3 +79,13 @@ crossings: all
 	-signoff sim benches/crossings.toml function --corner ss --at hold_cycles=5,15 -j 2 --out build/crossings/hold | tee build/crossings/hold.log
 	-signoff sim benches/crossings.toml function --corner ss,ff --at vin=2m --at vref_level=0.34,0.36 -j 4 --out build/crossings/full_scale | tee build/crossings/full_scale.log
 	-signoff sim benches/crossings.toml rewake --corner tt,ss,ff -j 3 --out build/crossings/rewake | tee build/crossings/rewake.log
+
+# Run the model's records outside CI
+# The transfer curve runs nine levels of the channel on transistors, about
+# 20 minutes a corner, and the model's tables go to build/model-records.
+.PHONY: model-records
+model-records: all
+	@mkdir -p build/model-records
+	-signoff sim benches/model_records.toml transfer_curve --corner tt,ss,ff -j 2 --out build/model-records/transfer | tee build/model-records/transfer.log
+	signoff sim signoff/shrewchop.toml model --corner tt,ss,ff -j 2 --out build/model-records/model | tee build/model-records/model.log
+	$(PYTHON) benches/model_records.py build/model-records/model/spec/model --out build/model-records

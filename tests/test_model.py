@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from shrewchop import blocks, model
+from shrewchop import blocks, linearity, model
 from shrewchop.measure import MeasureError
 
 CHOP = 100e3
@@ -281,3 +281,31 @@ def test_read_printed_value(tmp_path):
         blocks.read_printed(log, "loop_gain")
     with pytest.raises(MeasureError):
         blocks.read_printed(tmp_path / "missing.log", "loop_gain")
+
+
+# Transfer curve
+
+def test_line_through_zero_of_straight_curve():
+    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    outputs = [0.35 + 100.2 * level + 5e-3 for level in levels]
+    gain, deviation = linearity.line_through_zero(levels, outputs)
+    assert gain == pytest.approx(100.2)
+    assert deviation == pytest.approx(0, abs=1e-12)
+
+
+def test_line_through_zero_keeps_the_sign_of_the_bow():
+    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    for sign in (1, -1):
+        outputs = [100 * level + sign * 1e4 * level ** 2 for level in levels]
+        gain, deviation = linearity.line_through_zero(levels, outputs)
+        assert gain == pytest.approx(100)
+        assert deviation == pytest.approx(sign * 0.04, rel=1e-9)
+
+
+def test_line_through_zero_needs_a_zero_level_and_numbers():
+    with pytest.raises(MeasureError):
+        linearity.line_through_zero([-1e-3, 1e-3, 2e-3], [-0.1, 0.1, 0.2])
+    with pytest.raises(MeasureError):
+        linearity.line_through_zero([-1e-3, 0.0, 1e-3], [-0.1, float("nan"), 0.1])
+    with pytest.raises(MeasureError):
+        linearity.line_through_zero([-1e-3, 0.0, 1e-3], [-0.1, 0.0])
