@@ -628,6 +628,193 @@ Supply parameter inside ``.control``
     threshold written as ``{vdd}/2`` there fails. Benches take the supply
     from ``v(vdd)`` instead.
 
+Channel model
+-------------
+
+The model bench (``signoff sim signoff/shrewchop.toml model``) runs four
+decks of ``benches/model/`` at the corner it is given and feeds their
+results to the equations in ``python/shrewchop/model.py``. Every parameter
+comes from those decks. ``rarray`` gives R1 and R2 at the amplifier's levels.
+``buffers`` chops both buffers with their own choppers, the bias cell and the
+clock generator, buffer_in from the 40 kOhm thermopile at +-1 mV and
+buffer_fb from the output levels at +-100 mV, with ammeters on the pass
+drains. From the demodulated means over one chop period it takes each
+buffer's chopped follower gain, the capacitance recharged at the R1 and R2
+ends (the pass current beyond each resistor's own), the chopped input
+capacitance (the mean thermopile current), the capacitance that the
+feedback chopper's load puts on the output, and the charge difference that
+the input chopper injects. ``amplifier`` holds the choppers and gives the
+current-feedback loop gain by Tian's method, the input-referred .noise
+density from 1 Hz to 1 MHz, and the filter's AC response. ``gain`` runs the
+whole channel on transistors at +1 mV and -1 mV for 30 us each, with the
+prefilter started at its settled level, and averages the last chop period.
+
+The amplifier gain is the product of the factors below. The chopped noise
+is the input-referred density at the odd chop harmonics, weighted by
+8/(pi n)^2, from a white floor and a 1/f corner fitted above 10 kHz, so it is
+an estimate from .noise. The thermopile's 80 kOhm is added for the 0.1 Hz to
+10 Hz noise, taken over a seeded record of one hundred one-second records.
+The ripple is the amplifier's chop square through the sampled filter
+response at the odd harmonics, and the wake-up is hold_cycles plus two chop
+periods and the 1% settling of the filter's step response, computed from
+its AC response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Factor
+     - Equation
+     - Parameters from
+   * - Array
+     - R2/R1
+     - rarray
+   * - Input chopping settling
+     - 1 - 4 f tau (1 - exp(-1/(2 f tau))), tau = 2 Rs Cin
+     - buffers, thermopile current
+   * - Buffers' chopped follower gains
+     - k_in/k_fb
+     - buffers
+   * - Switched capacitance at the R1 ends
+     - 1 + 2 f R1 C1
+     - buffers, pass currents
+   * - Switched capacitance at the R2 ends and the output load
+     - 1/(1 + 2 f R2 C2 + 4 f R2 Cfb/k_fb)
+     - buffers, pass and output currents
+   * - Current-feedback loop gain
+     - T/(1 + T)
+     - amplifier, Tian probe
+
+The table gives the bench at the three corners (5441929, drawn cells
+extracted, every other block schematic). The model gain stays within
+0.55% of the transistors. At 1e-3 the gain errors were 0.165%, 0.563% and
+0.093%, within 0.03% of those at the project's 1e-4. The CPU seconds are
+those of the four ngspice runs. ss and ff ran two at a time beside other
+jobs, and the 1e-3 runs took 79, 70 and 64 s on a loaded machine, so the
+tolerance's own saving was not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model unless named)
+     - tt
+     - ss
+     - ff
+   * - Gain, transistors
+     - 100.50
+     - 99.68
+     - 100.87
+   * - Gain, model
+     - 100.64
+     - 100.23
+     - 100.96
+   * - Gain error
+     - 0.139%
+     - 0.548%
+     - 0.088%
+   * - R2/R1
+     - 98.252
+     - 98.252
+     - 98.251
+   * - Follower gains, buffer_in and buffer_fb
+     - 0.9755, 0.9483
+     - 0.9601, 0.9351
+     - 0.9848, 0.9591
+   * - Capacitance at R1 ends, R2 ends, feedback load (fF)
+     - 1166, 14.1, 4.9
+     - 443, 15.5, 5.7
+     - 4176, 14.7, 4.9
+   * - Current-feedback loop gain
+     - 632
+     - 589
+     - 628
+   * - Residual offset, no mismatch (uV)
+     - -1.43
+     - -1.28
+     - -1.56
+   * - White noise and 1/f corner (nV/rtHz, kHz)
+     - 41.5, 26.7
+     - 40.3, 30.8
+     - 41.4, 24.7
+   * - Chopped amplifier noise (nV/rtHz, .noise estimate)
+     - 46.0
+     - 45.2
+     - 45.5
+   * - Noise 0.1 Hz to 10 Hz with the thermopile (nV rms)
+     - 179
+     - 169
+     - 185
+   * - Filter -3 dB, 5 pF (Hz)
+     - 1895
+     - 1503
+     - 2471
+   * - Wake-up, hold_cycles 8 (us)
+     - 709
+     - 864
+     - 570
+   * - CPU seconds, reltol 1e-4
+     - 69
+     - 99
+     - 74
+
+Read these beside the transistor benches. cfia_tran without mismatch gives
+a residual offset of -1.56 uV at tt, where the model's injected charge
+difference of 0.18 fC gives -1.43 uV. The function bench gives a wake-up of
+699.3 us at tt and 791.3 us at ss, so the model reads 1.4% and 9% long
+there. The ripple of a run without mismatch is below 1e-5 mV and says
+nothing about the mismatch run. The gain error at ss, 0.55% against 0.14%
+and 0.09%, was not traced to one factor. The effective capacitance at the R1
+ends moves from 0.44 pF to 4.2 pF over the corners. It is what the pass
+devices deliver beyond R1's own current, so it also holds the charge of
+buffer_in's feedback gates through their tail, and it moves the gain by
+0.1% to 0.6%.
+
+Planted fault in the array
+    ``tests/faults/rarray_swapped_lengths.patch`` swaps the R1 and R2 unit
+    lengths in the array's Magic script, so the trim shortens R1 instead of
+    R2. In a patched copy the model bench gave a model gain of 104.20,
+    103.77 and 104.54 at tt, ss and ff (transistors 104.02, 103.56 and
+    104.42), so the model_gain row (98 to 102) fails while model_agreement
+    still passes, at 0.17%, 0.20% and 0.11%. The clean design gives 100.64,
+    100.23 and 100.96.
+
+Model records
+    ``make model-records`` runs, outside CI, the channel's transfer curve on
+    transistors from -2 mV to +2 mV in nine steps at tt, ss and ff
+    (``benches/model/transfer_curve.sp``, 300 us a level with the prefilter
+    and both filter capacitors started at a gain of 100), the model bench
+    again, and ``benches/model_records.py``, which writes the noise spectra,
+    the chopped noise and residual offset against chop frequency, the filter
+    response and a 1000 s noise record of one-second records into
+    ``build/model-records``. The curve's gain is the least-squares line
+    through the zero-input point, because the meter subtracts its heater-off
+    zero, and its bow is the largest distance from that line, referred to
+    the input.
+
+    From the model runs above, the noise record gives the following, over
+    the 0.1 Hz to 10 Hz band of the thermopile and the chopped amplifier.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Total density (nV/rtHz)
+         - RMS over 1000 s (nV)
+         - One-second peak to peak, mean and worst (nV)
+       * - tt
+         - 58.7
+         - 185.0
+         - 787, 1645
+       * - ss
+         - 55.5
+         - 174.9
+         - 744, 1556
+       * - ff
+         - 60.4
+         - 190.6
+         - 811, 1695
+
 Operating point at ss, -40 C, 1.62 V
 ------------------------------------
 

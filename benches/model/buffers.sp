@@ -55,7 +55,6 @@ vfb sum fb 0
 * Start with the chop phases defined
 .ic v(phi)={vdd} v(phib)=0
 
-
 .control
 set num_threads=1
 save v(phi) v(tp) v(inp) v(tn) v(inn) v(bip) v(bin) v(r1a) v(r1b) i(via) i(vib)
