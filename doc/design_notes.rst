@@ -792,6 +792,19 @@ Model records
     zero, and its bow is the largest distance from that line, referred to
     the input.
 
+    The curve ran once, at tt on 8487615 (drawn cells extracted), and took
+    1053 CPU seconds. It gives a gain of 99.94 and a bow of 16.7 uV, 0.83%
+    of the 2 mV full scale, which misses the straight line by far more than
+    the model's 1% allows for the gain. The bow sits at -2 mV alone. Taken
+    from the zero-input reading, the one-sided gains are 99.10 at -2 mV and
+    99.97, 100.14, 100.20, 100.27, 100.30, 100.33 and 100.35 from -1.5 mV to
+    +2 mV. At -2 mV out sits at 0.15 V, under the filter's output floor near
+    0.18 V (review finding 18), so the curve shows that floor, and the
+    channel does not reach -2 mV with vref at 0.35 V. The levels still
+    moved by about 0.07% between the means over 220 to 260 us and 260 to
+    300 us, so the gains carry a settling error of that order, as the
+    transfer bench's do. ss and ff were not run.
+
     From the model runs above, the noise record gives the following, over
     the 0.1 Hz to 10 Hz band of the thermopile and the chopped amplifier.
 
