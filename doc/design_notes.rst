@@ -794,8 +794,7 @@ Model records
 
     The curve ran once, at tt on 8487615 (drawn cells extracted), and took
     1053 CPU seconds. It gives a gain of 99.94 and a bow of 16.7 uV, 0.83%
-    of the 2 mV full scale, which misses the straight line by far more than
-    the model's 1% allows for the gain. The bow sits at -2 mV alone. Taken
+    of the 2 mV full scale. The bow sits at -2 mV alone. Taken
     from the zero-input reading, the one-sided gains are 99.10 at -2 mV and
     99.97, 100.14, 100.20, 100.27, 100.30, 100.33 and 100.35 from -1.5 mV to
     +2 mV. At -2 mV out sits at 0.15 V, under the filter's output floor near
