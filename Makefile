@@ -94,3 +94,13 @@ crossings: all
 .PHONY: flow
 flow:
 	bash scripts/flow_sequencer.sh
+
+# Run the model's records outside CI
+# The transfer curve runs nine levels of the channel on transistors, about
+# 20 minutes a corner, and the model's tables go to build/model-records.
+.PHONY: model-records
+model-records: all
+	@mkdir -p build/model-records
+	-signoff sim benches/model_records.toml transfer_curve --corner tt,ss,ff -j 2 --out build/model-records/transfer | tee build/model-records/transfer.log
+	signoff sim signoff/shrewchop.toml model --corner tt,ss,ff -j 2 --out build/model-records/model | tee build/model-records/model.log
+	$(PYTHON) benches/model_records.py build/model-records/model/spec/model --out build/model-records
