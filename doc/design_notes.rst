@@ -683,7 +683,9 @@ Sign-off too long for a 2-core machine
     189 to about 70 s (chain_tran at tt), 238 to 81 s (chain_tran at ss),
     746 to 242 s (function at tt) and 349 to 165 s (transfer at tt).
     The feedback-phase fault now reruns the short model bench in place of
-    the transfer bench.
+    the transfer bench. On a patched copy at tt, ss and ff the transistor
+    gain of that bench read 1169, 1192 and 1086 against the model's 100.7,
+    100.2 and 100.9, so model_agreement fails by about 91% at each corner.
 
 Planted fault left without a value at ss
     In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
