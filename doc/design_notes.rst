@@ -687,6 +687,22 @@ Sign-off too long for a 2-core machine
     gain of that bench read 1169, 1192 and 1086 against the model's 100.7,
     100.2 and 100.9, so model_agreement fails by about 91% at each corner.
 
+Drawn cells' own benches with an ideal bias and load
+    buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
+    configurations, still feed the buffer from an ideal 1 uA source, load it
+    with a fixed summing node, and hold R2's low end at 0.35 V. An in-situ
+    version was tried for buffer_fb: the whole amplifier with the bias cell,
+    the clock generator holding the chop phases, the filter's prefilter as
+    its load, and 3.5 mV across the thermopile (2 mV of full scale and
+    1.5 mV of raw offset at three sigma, which the held choppers pass as a
+    static level). Without mismatch it gave a follower error of -0.024,
+    0.016 and -0.026 mV at tt, ss and ff, with R2's low end at 0.316, 0.267
+    and 0.365 V. Each run took about 6 s against well under 1 s for the
+    present deck, so the 30-sample rows at three corners would add about
+    1,100 core-seconds for the two buffers, which the sign-off's 7,000 does
+    not hold yet. The drawn cells' benches are left as they are, and this
+    case stays open.
+
 Planted fault left without a value at ss
     In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
     884 at tt and 362 at ff, but at ss the one-sided gains were 973 and
