@@ -41,9 +41,9 @@ cload out 0 5p
 .save v(xdut.outp) v(xdut.outn) v(xdut.xamp.xcm.vi)
 
 * The sparse solver gives the same figures about 1.4 times faster.
-* A charge tolerance of 0.1 fC, against the 20 fF that each logic net of
-* clkgen carries, saves a third of the Newton iterations at the clock edges.
-.option klu chgtol=1e-13
+* Keep reltol at 1e-4 here, because at the channel benches' 1e-3 the
+* residual offset of single mismatch samples moved by up to 2 uV.
+.option klu reltol=1e-4
 
 .control
 set num_threads=1

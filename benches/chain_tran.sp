@@ -39,14 +39,12 @@ cload out 0 5p
 .ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
 
 * The sparse solver gives the same figures about 1.4 times faster.
-* A charge tolerance of 0.1 fC, against the 20 fF that each logic net of
-* clkgen carries, saves a third of the Newton iterations at the clock edges.
-.option klu chgtol=1e-13
+.option klu
 
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 100n 500u 0 250n
+tran 100n 500u
 wrdata chain_tran.txt v(out,vref)
 .endc
 .end

@@ -51,9 +51,7 @@ cload out 0 5p
 * The sparse solver runs the channel about 1.4 times faster. XSPICE lowers
 * trtol from 7 to 1 once an A device is present, which doubles the time
 * points, so xtrtol keeps the step control of the other benches.
-* A charge tolerance of 0.1 fC, against the 20 fF that each logic net of
-* clkgen carries, saves a third of the Newton iterations at the clock edges.
-.option klu chgtol=1e-13 xtrtol=7
+.option klu xtrtol=7
 
 .control
 set num_threads=1

@@ -39,9 +39,7 @@ cload out 0 5p
 .ic v(phi)={vdd} v(xdut.phib)=0
 
 * The sparse solver gives the same figures about 1.4 times faster.
-* A charge tolerance of 0.1 fC, against the 20 fF that each logic net of
-* clkgen carries, saves a third of the Newton iterations at the clock edges.
-.option klu chgtol=1e-13
+.option klu
 
 .control
 set num_threads=1
