@@ -46,6 +46,7 @@ meas ac f3db_hz when hdrop=0 fall=1
 meas ac hmax max h
 let peaking_db = hmax - h0
 print f3db_hz peaking_db
+wrdata filter_ac_unloaded.txt h
 
 * measure with 5 pF
 alter cload c=5e-12
@@ -57,5 +58,6 @@ meas ac f3db_hz when hdrop=0 fall=1
 meas ac hmax max h
 let peaking_db = hmax - h0
 print f3db_hz peaking_db
+wrdata filter_ac_5p.txt h
 .endc
 .end
