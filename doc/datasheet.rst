@@ -62,14 +62,14 @@ reference chapter, in translation.
      - 100 kHz, from a 200 kHz pin clock divided by two. The unchopped
        amplifier's 1/f corner lies near 27 kHz in SKY130 (model bench at tt
        on ebf2b10), so a 100 kHz chop places its odd harmonics on the white
-       floor. The sequencer's hold also
-       counts chop cycles and stays short.
+       floor. The sequencer's hold also counts chop cycles and stays short.
    * - Cutoff frequency
      - 1 kHz (section "Filter design")
-     - 2 kHz, for a fast wake-up. The filter must settle to 1% within 1 ms
-       of power-down release. At the slowest corner's cutoff of about
-       1.5 kHz it settles in about 0.73 ms, and a 1 kHz filter would need
-       about 1.1 ms alone.
+     - 2 kHz, for a fast wake-up. The output must settle to 1% within 1 ms
+       of power-down release. A second-order Butterworth step settles to 1%
+       in about 1.1 periods of its cutoff, 0.73 ms at the slowest corner's
+       1.53 kHz by calculation, so a 1 kHz filter would need about 1.1 ms
+       alone.
 
 The gain is 100, set by the ratio of R2 to R1 in one common-centroid array of
 twenty identical res_high_po units, where the reference characterises a gain
