@@ -44,7 +44,7 @@ cload out 0 5p
 .ic v(xdut.xfilter.np)={0.264*vdd+sign*0.05} v(xdut.xfilter.nn)={0.264*vdd-sign*0.05}
 
 .save v(xdut.outp) v(xdut.outn)
-.option klu chgtol=1e-13
+.option klu
 
 .control
 set num_threads=1
