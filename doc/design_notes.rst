@@ -606,25 +606,34 @@ Drawn cells simulated finger by finger
 Sign-off too long for a 2-core machine
     The clean-clone CI run of 0c06f09 spent about 14,200 core-seconds in
     simulation, two hours on 2 cores. Nearly all of it was the transient
-    benches, whose time went into model evaluation: at tt one cfia_tran run
+    benches, whose time goes into model evaluation: at tt one cfia_tran run
     spent 38 of its 51 s loading the matrix, over 20,700 Newton iterations
     on 3,100 accepted and 600 rejected time points, most of them at the
     edges of the 200 kHz clock in clkgen. The channel's configuration now
     runs at reltol = 1e-3 in place of 1e-4, which was taken while the old
-    clock lost edges. The transient decks of the channel (cfia_tran,
-    chain_tran, transfer, function) also set chgtol = 1e-13, a tenth of a
-    femtocoulomb against the 20 fF that each clkgen logic net carries, which
-    cut cfia_tran's iterations from 20,700 to 12,500 and its rejected
-    points from 600 to 100. cfia_tran's step limit is 200 ns in place of
-    20 ns, and chain_tran's 250 ns in place of 100 ns, and no record is
-    shorter. The clock bench keeps reltol = 1e-4 by its own option, because
-    at 1e-3 its duty error read 0.79 ns and its skew 0.4 ns against 0.01 ns
-    at 1e-4, with the edge count 0 at both.
+    clock lost edges, and cfia_tran's step limit is 200 ns in place of
+    20 ns. No record is shorter. Two benches keep 1e-4 by their own option,
+    because their figures moved at 1e-3:
+
+    - clock, whose duty error read 0.79 ns and skew 0.4 ns at 1e-3 against
+      0.01 ns at 1e-4, with the edge count 0 at both;
+    - cfia_tran, whose residual offset moved by 2.1 uV in ss sample 2 (3.85
+      against 1.77 uV) and by 0.26 uV in ss sample 8, while its gain moved by
+      under 0.005%. At reltol = 3e-4 sample 8 moved by 0.84 uV. At 1e-4 the
+      200 ns step limit gives the old figures to 0.005 uV.
+
+    A charge tolerance of 1e-13 C (chgtol) was tried as well. It cut
+    cfia_tran's iterations from 20,700 to 12,500, but it moved ss sample 8
+    from -1.62 to -8.61 uV and its gain from 99.18 to 99.68, and it pushed
+    the residual offset row at ss to -11.1 uV. A probe of the chop phases in
+    that sample found the same 39 edges of phi and phib with and without it,
+    so the clock was not the cause. 0.1 fC is of the order of the charge
+    mismatch of the input chopper that the model bench reads (0.17 to
+    0.20 fC), which sets the residual offset, so no bench loosens chgtol.
 
     Each bench ran once at both settings (``signoff sim``, drawn cells
-    extracted, other blocks schematic, on 0ce9e26 and its parent). The
-    figures agree as below. The residual offset and gain of the ss samples
-    are the first two samples of the locked mismatch run.
+    extracted, other blocks schematic). The ss samples are the first two of
+    the locked mismatch run.
 
     .. list-table::
        :header-rows: 1
@@ -632,31 +641,27 @@ Sign-off too long for a 2-core machine
        * - Bench and corner
          - Figure
          - reltol 1e-4, old deck
-         - reltol 1e-3, new deck
-       * - cfia_tran, tt nominal
-         - gain, vos_uv
-         - 100.07, -1.559
-         - 100.06, -1.583
-       * - cfia_tran, ss samples 1 and 2
+         - New settings
+       * - cfia_tran, ss samples 1, 2 and 8
          - gain
-         - 99.523 to 99.874
-         - 99.519 to 99.861
-       * - cfia_tran, ss samples 1 and 2
+         - 99.523, 99.874, 99.176
+         - 99.523, 99.874, 99.178 (1e-4, 200 ns step)
+       * - cfia_tran, ss samples 1, 2 and 8
          - vos_uv
-         - -3.148 to 1.771
-         - -3.093 to 1.682
+         - -3.148, 1.771, -1.617
+         - 1.773 and -1.621 for samples 2 and 8 (1e-4, 200 ns step)
        * - chain_tran, tt nominal
          - offset_mv, ripple_mvpp
          - -0.1394, 6.54e-5
-         - -0.1419, 6.51e-5
+         - -0.1437, 6.66e-5
        * - chain_tran, ss samples 1 and 2
          - offset_mv
-         - -11.240 to 13.441 (3 sigma)
-         - -11.214 to 13.414 (3 sigma)
+         - -1.808, 4.009
+         - -1.781, 4.227
        * - chain_tran, ss samples 1 and 2
          - ripple_mvpp
-         - 0.00114 to 0.00183
-         - 0.00114 to 0.00182
+         - 0.00114, 0.00183
+         - 0.00114, 0.00176
        * - transfer, tt
          - gain_pos, gain_neg, asymmetry
          - 100.18, 100.13, 0.05% (CI on 52a1251)
@@ -664,11 +669,7 @@ Sign-off too long for a 2-core machine
        * - function, tt
          - gain, wake_us
          - 99.86, 699.3 (CI on 52a1251)
-         - 99.846, 699.55
-       * - clock, tt
-         - edge error, duty, skew
-         - 0, 0.005 ns, 0.01 ns (CI on 52a1251)
-         - 0, 0.01 ns, 0.01 ns (kept at 1e-4 by its own option)
+         - 99.847, 699.89
        * - stability, noise, filter_ac, tt
          - every printed figure
          - as at 1e-3
@@ -678,14 +679,15 @@ Sign-off too long for a 2-core machine
          - 0.293, 0.0292
          - 0.272, 0.0285
 
-    The time of one run on a machine shared with other jobs fell from 91 to
-    25 s (cfia_tran at tt), 136 to 153 s to about 35 s (cfia_tran at ss),
-    189 to about 70 s (chain_tran at tt), 238 to 81 s (chain_tran at ss),
-    746 to 242 s (function at tt) and 349 to 165 s (transfer at tt).
-    The feedback-phase fault now reruns the short model bench in place of
-    the transfer bench. On a patched copy at tt, ss and ff the transistor
-    gain of that bench read 1169, 1192 and 1086 against the model's 100.7,
-    100.2 and 100.9, so model_agreement fails by about 91% at each corner.
+    The chain_tran offsets moved by up to 0.22 mV against a 25 mV limit,
+    which is the amplifier's 2 uV times 100. The time of one run on a
+    machine shared with other jobs fell from 189 to about 95 s (chain_tran
+    at tt), 746 to 416 s (function at tt), 349 to 187 s (transfer at tt)
+    and 136 to 153 s to 82 to 103 s (cfia_tran at ss). The feedback-phase
+    fault now reruns the short model bench in place of the transfer bench.
+    On a patched copy at tt, ss and ff the transistor gain of that bench
+    read 1169, 1192 and 1086 against the model's 100.7, 100.2 and 100.9, so
+    model_agreement fails by about 91% at each corner.
 
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
