@@ -72,7 +72,7 @@ reference chapter, in translation.
        alone.
 
 The gain is 100, set by the ratio of R2 to R1 in one common-centroid array of
-twenty identical res_high_po units, where the reference characterises a gain
+twenty res_high_po units, where the reference characterises a gain
 near 500 (section "Characterisation of the chopper").
 
 Blocks
@@ -99,7 +99,9 @@ Blocks
    * - rarray
      - Twenty res_high_po units, common-centroid with dummies. R1 is ten in
        parallel (10 kOhm) and R2 ten in series (1 MOhm), with a centre tap
-       for the common-mode feedback. The cell is drawn.
+       for the common-mode feedback. The R2 units are 1.8% shorter than the
+       R1 units, which centres the gain against the buffers' settling loss
+       at the chop edges. The cell is drawn.
    * - fcascode and cmfb
      - Folded-cascode output stage with the demodulator at its summing nodes
        and the output sinks inside their own chopper. The common-mode
