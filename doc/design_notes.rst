@@ -603,6 +603,108 @@ Drawn cells simulated finger by finger
     hold at 20 us and stops at 700 us, and the function bench co-simulates
     the logic.
 
+Sign-off too long for a 2-core machine
+    The clean-clone CI run of 0c06f09 spent about 14,200 core-seconds in
+    simulation, two hours on 2 cores. Nearly all of it was the transient
+    benches, whose time goes into model evaluation: at tt one cfia_tran run
+    spent 38 of its 51 s loading the matrix, over 20,700 Newton iterations
+    on 3,100 accepted and 600 rejected time points, most of them at the
+    edges of the 200 kHz clock in clkgen. The channel's configuration now
+    runs at reltol = 1e-3 in place of 1e-4, which was taken while the old
+    clock lost edges, and cfia_tran's step limit is 200 ns in place of
+    20 ns. No record is shorter. Two benches keep 1e-4 by their own option,
+    because their figures moved at 1e-3:
+
+    - clock, whose duty error read 0.79 ns and skew 0.4 ns at 1e-3 against
+      0.01 ns at 1e-4, with the edge count 0 at both;
+    - cfia_tran, whose residual offset moved by 2.1 uV in ss sample 2 (3.85
+      against 1.77 uV) and by 0.26 uV in ss sample 8, while its gain moved by
+      under 0.005%. At reltol = 3e-4 sample 8 moved by 0.84 uV. At 1e-4 the
+      200 ns step limit gives the old figures to 0.005 uV.
+
+    A charge tolerance of 1e-13 C (chgtol) was tried as well. It cut
+    cfia_tran's iterations from 20,700 to 12,500, but it moved ss sample 8
+    from -1.62 to -8.61 uV and its gain from 99.18 to 99.68, and it pushed
+    the residual offset row at ss to -11.1 uV. A probe of the chop phases in
+    that sample found the same 39 edges of phi and phib with and without it,
+    so the clock was not the cause. 0.1 fC is of the order of the charge
+    mismatch of the input chopper that the model bench reads (0.17 to
+    0.20 fC), which sets the residual offset, so no bench loosens chgtol.
+
+    Each bench ran once at both settings (``signoff sim``, drawn cells
+    extracted, other blocks schematic). The ss samples are the first two of
+    the locked mismatch run.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Bench and corner
+         - Figure
+         - reltol 1e-4, old deck
+         - New settings
+       * - cfia_tran, ss samples 1, 2 and 8
+         - gain
+         - 99.523, 99.874, 99.176
+         - 99.523, 99.874, 99.178 (1e-4, 200 ns step)
+       * - cfia_tran, ss samples 1, 2 and 8
+         - vos_uv
+         - -3.148, 1.771, -1.617
+         - 1.773 and -1.621 for samples 2 and 8 (1e-4, 200 ns step)
+       * - chain_tran, tt nominal
+         - offset_mv, ripple_mvpp
+         - -0.1394, 6.54e-5
+         - -0.1437, 6.66e-5
+       * - chain_tran, ss samples 1 and 2
+         - offset_mv
+         - -1.808, 4.009
+         - -1.781, 4.227
+       * - chain_tran, ss samples 1 and 2
+         - ripple_mvpp
+         - 0.00114, 0.00183
+         - 0.00114, 0.00176
+       * - transfer, tt
+         - gain_pos, gain_neg, asymmetry
+         - 100.18, 100.13, 0.05% (CI on 52a1251)
+         - 100.16, 100.12, 0.046%
+       * - function, tt
+         - gain, wake_us
+         - 99.86, 699.3 (CI on 52a1251)
+         - 99.847, 699.89
+       * - stability, noise, filter_ac, tt
+         - every printed figure
+         - as at 1e-3
+         - identical to the printed digits
+       * - startup, powerdown, tt
+         - bias_us, ipd_ua
+         - 0.293, 0.0292
+         - 0.272, 0.0285
+
+    The chain_tran offsets moved by up to 0.22 mV against a 25 mV limit,
+    which is the amplifier's 2 uV times 100. The time of one run on a
+    machine shared with other jobs fell from 189 to about 95 s (chain_tran
+    at tt), 746 to 416 s (function at tt), 349 to 187 s (transfer at tt)
+    and 136 to 153 s to 82 to 103 s (cfia_tran at ss). The feedback-phase
+    fault now reruns the short model bench in place of the transfer bench.
+    On a patched copy at tt, ss and ff the transistor gain of that bench
+    read 1169, 1192 and 1086 against the model's 100.7, 100.2 and 100.9, so
+    model_agreement fails by about 91% at each corner.
+
+Drawn cells' own benches with an ideal bias and load
+    buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
+    configurations, still feed the buffer from an ideal 1 uA source, load it
+    with a fixed summing node, and hold R2's low end at 0.35 V. An in-situ
+    version was tried for buffer_fb: the whole amplifier with the bias cell,
+    the clock generator holding the chop phases, the filter's prefilter as
+    its load, and 3.5 mV across the thermopile (2 mV of full scale and
+    1.5 mV of raw offset at three sigma, which the held choppers pass as a
+    static level). Without mismatch it gave a follower error of -0.024,
+    0.016 and -0.026 mV at tt, ss and ff, with R2's low end at 0.316, 0.267
+    and 0.365 V. Each run took about 6 s against well under 1 s for the
+    present deck, so the 30-sample rows at three corners would add about
+    1,100 core-seconds for the two buffers, which the sign-off's 7,000 does
+    not hold yet. The drawn cells' benches are left as they are, and this
+    case stays open.
+
 Planted fault left without a value at ss
     In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
     884 at tt and 362 at ff, but at ss the one-sided gains were 973 and
@@ -627,6 +729,205 @@ Supply parameter inside ``.control``
     ``{vdd}`` is replaced in the netlist but not inside ``.control``, so a
     threshold written as ``{vdd}/2`` there fails. Benches take the supply
     from ``v(vdd)`` instead.
+
+Channel model
+-------------
+
+The model bench (``signoff sim signoff/shrewchop.toml model``) runs four
+decks of ``benches/model/`` at the corner it is given and feeds their
+results to the equations in ``python/shrewchop/model.py``. Every parameter
+comes from those decks. ``rarray`` gives R1 and R2 at the amplifier's levels.
+``buffers`` chops both buffers with their own choppers, the bias cell and the
+clock generator, buffer_in from the 40 kOhm thermopile at +-1 mV and
+buffer_fb from the output levels at +-100 mV, with ammeters on the pass
+drains. From the demodulated means over one chop period it takes each
+buffer's chopped follower gain, the capacitance recharged at the R1 and R2
+ends (the pass current beyond each resistor's own), the chopped input
+capacitance (the mean thermopile current), the capacitance that the
+feedback chopper's load puts on the output, and the charge difference that
+the input chopper injects. ``amplifier`` holds the choppers and gives the
+current-feedback loop gain by Tian's method, the input-referred .noise
+density from 1 Hz to 1 MHz, and the filter's AC response. ``gain`` runs the
+whole channel on transistors at +1 mV and -1 mV for 30 us each, with the
+prefilter started at its settled level, and averages the last chop period.
+
+The amplifier gain is the product of the factors below. The chopped noise
+is the input-referred density at the odd chop harmonics, weighted by
+8/(pi n)^2, from a white floor and a 1/f corner fitted above 10 kHz, so it is
+an estimate from .noise. The thermopile's 80 kOhm is added for the 0.1 Hz to
+10 Hz noise, taken over a seeded record of one hundred one-second records.
+The ripple is the amplifier's chop square through the sampled filter
+response at the odd harmonics, and the wake-up is hold_cycles plus two chop
+periods and the 1% settling of the filter's step response, computed from
+its AC response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Factor
+     - Equation
+     - Parameters from
+   * - Array
+     - R2/R1
+     - rarray
+   * - Input chopping settling
+     - 1 - 4 f tau (1 - exp(-1/(2 f tau))), tau = 2 Rs Cin
+     - buffers, thermopile current
+   * - Buffers' chopped follower gains
+     - k_in/k_fb
+     - buffers
+   * - Switched capacitance at the R1 ends
+     - 1 + 2 f R1 C1
+     - buffers, pass currents
+   * - Switched capacitance at the R2 ends and the output load
+     - 1/(1 + 2 f R2 C2 + 4 f R2 Cfb/k_fb)
+     - buffers, pass and output currents
+   * - Current-feedback loop gain
+     - T/(1 + T)
+     - amplifier, Tian probe
+
+The table gives the bench at the three corners (5441929, drawn cells
+extracted, every other block schematic). The model gain stays within
+0.55% of the transistors. At 1e-3 the gain errors were 0.165%, 0.563% and
+0.093%, within 0.03% of those at the project's 1e-4. The CPU seconds are
+those of the four ngspice runs. ss and ff ran two at a time beside other
+jobs, and the 1e-3 runs took 79, 70 and 64 s on a loaded machine, so the
+tolerance's own saving was not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model unless named)
+     - tt
+     - ss
+     - ff
+   * - Gain, transistors
+     - 100.50
+     - 99.68
+     - 100.87
+   * - Gain, model
+     - 100.64
+     - 100.23
+     - 100.96
+   * - Gain error
+     - 0.139%
+     - 0.548%
+     - 0.088%
+   * - R2/R1
+     - 98.252
+     - 98.252
+     - 98.251
+   * - Follower gains, buffer_in and buffer_fb
+     - 0.9755, 0.9483
+     - 0.9601, 0.9351
+     - 0.9848, 0.9591
+   * - Capacitance at R1 ends, R2 ends, feedback load (fF)
+     - 1166, 14.1, 4.9
+     - 443, 15.5, 5.7
+     - 4176, 14.7, 4.9
+   * - Current-feedback loop gain
+     - 632
+     - 589
+     - 628
+   * - Residual offset, no mismatch (uV)
+     - -1.43
+     - -1.28
+     - -1.56
+   * - White noise and 1/f corner (nV/rtHz, kHz)
+     - 41.5, 26.7
+     - 40.3, 30.8
+     - 41.4, 24.7
+   * - Chopped amplifier noise (nV/rtHz, .noise estimate)
+     - 46.0
+     - 45.2
+     - 45.5
+   * - Noise 0.1 Hz to 10 Hz with the thermopile (nV rms)
+     - 179
+     - 169
+     - 185
+   * - Filter -3 dB, 5 pF (Hz)
+     - 1895
+     - 1503
+     - 2471
+   * - Wake-up, hold_cycles 8 (us)
+     - 709
+     - 864
+     - 570
+   * - CPU seconds, reltol 1e-4
+     - 69
+     - 99
+     - 74
+
+Read these beside the transistor benches. cfia_tran without mismatch gives
+a residual offset of -1.56 uV at tt, where the model's injected charge
+difference of 0.18 fC gives -1.43 uV. The function bench gives a wake-up of
+699.3 us at tt and 791.3 us at ss, so the model reads 1.4% and 9% long
+there. The ripple of a run without mismatch is below 1e-5 mV and says
+nothing about the mismatch run. The gain error at ss, 0.55% against 0.14%
+and 0.09%, was not traced to one factor. The effective capacitance at the R1
+ends moves from 0.44 pF to 4.2 pF over the corners. It is what the pass
+devices deliver beyond R1's own current, so it also holds the charge of
+buffer_in's feedback gates through their tail, and it moves the gain by
+0.1% to 0.6%.
+
+Planted fault in the array
+    ``tests/faults/rarray_swapped_lengths.patch`` swaps the R1 and R2 unit
+    lengths in the array's Magic script, so the trim shortens R1 instead of
+    R2. In a patched copy the model bench gave a model gain of 104.20,
+    103.77 and 104.54 at tt, ss and ff (transistors 104.02, 103.56 and
+    104.42), so the model_gain row (98 to 102) fails while model_agreement
+    still passes, at 0.17%, 0.20% and 0.11%. The clean design gives 100.64,
+    100.23 and 100.96.
+
+Model records
+    ``make model-records`` runs, outside CI, the channel's transfer curve on
+    transistors from -2 mV to +2 mV in nine steps at tt, ss and ff
+    (``benches/model/transfer_curve.sp``, 300 us a level with the prefilter
+    and both filter capacitors started at a gain of 100), the model bench
+    again, and ``benches/model_records.py``, which writes the noise spectra,
+    the chopped noise and residual offset against chop frequency, the filter
+    response and a 1000 s noise record of one-second records into
+    ``build/model-records``. The curve's gain is the least-squares line
+    through the zero-input point, because the meter subtracts its heater-off
+    zero, and its bow is the largest distance from that line, referred to
+    the input.
+
+    The curve ran once, at tt on 8487615 (drawn cells extracted), and took
+    1053 CPU seconds. It gives a gain of 99.94 and a bow of 16.7 uV, 0.83%
+    of the 2 mV full scale. The bow sits at -2 mV alone. Taken
+    from the zero-input reading, the one-sided gains are 99.10 at -2 mV and
+    99.97, 100.14, 100.20, 100.27, 100.30, 100.33 and 100.35 from -1.5 mV to
+    +2 mV. At -2 mV out sits at 0.15 V, under the filter's output floor near
+    0.18 V (review finding 18), so the curve shows that floor, and the
+    channel does not reach -2 mV with vref at 0.35 V. The levels still
+    moved by about 0.07% between the means over 220 to 260 us and 260 to
+    300 us, so the gains carry a settling error of that order, as the
+    transfer bench's do. ss and ff were not run.
+
+    From the model runs above, the noise record gives the following, over
+    the 0.1 Hz to 10 Hz band of the thermopile and the chopped amplifier.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Corner
+         - Total density (nV/rtHz)
+         - RMS over 1000 s (nV)
+         - One-second peak to peak, mean and worst (nV)
+       * - tt
+         - 58.7
+         - 185.0
+         - 787, 1645
+       * - ss
+         - 55.5
+         - 174.9
+         - 744, 1556
+       * - ff
+         - 60.4
+         - 190.6
+         - 811, 1695
 
 Operating point at ss, -40 C, 1.62 V
 ------------------------------------
