@@ -11,12 +11,17 @@ def run_seconds(folder):
 
     signoff writes NAME.cmd as it starts a tool and NAME as the tool's log,
     so the log's last write less the command file's write is the run's wall
-    time. The group is the run's path less its own folder, for example
+    time. A planted fault's rerun writes run.log beside its own folder run,
+    whose tool runs are counted one by one. The group is the run's path less its own folder, for example
     shrewchop/spec/cfia_tran for build/signoff/shrewchop/spec/cfia_tran/ss_sample_3.
     """
     groups = collections.defaultdict(lambda: [set(), 0.0])
     for command in sorted(folder.rglob("*.cmd")):
         log = command.with_suffix("")
+
+        # Skip a nested sign-off run, whose own tool runs are counted apart
+        if (command.parent / log.stem).is_dir():
+            continue
         if not log.is_file():
             raise ValueError(f"{command} has no log {log.name}")
         seconds = log.stat().st_mtime - command.stat().st_mtime
