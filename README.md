@@ -48,66 +48,104 @@ of a folded-cascode output stage. The design ports the amplifier and filter of
 The four drawn cells (chopper, buffer_in, buffer_fb and the R1/R2 array) are
 simulated from their Magic layouts, extracted with capacitance, and every
 other block from its schematic (transistor level, with junction areas and
-estimated wire loads). The figures come from one whole run of
-`signoff run signoff/shrewchop.toml` in CI on commit 0b6c53d, at the typical
-corner (tt, 1.8 V, 27 °C) unless the row says otherwise, and the run of
-52a1251 repeated them. Every transistor row of the specification was met at
-tt, ss and ff. The run of 52a1251 ended in SIGNOFF OPEN, with only the rows
-that wait for the model and the logic open. Rows over a mismatch run
-give the mean plus or minus three sigma, or the worst sample where every
-sample must hold. Rows marked "extracted" depend on the drawn cells. Rows
-that are not met stand in `signoff/pending`.
+estimated wire loads). The figures come from one whole run of `.ci/run` in a
+clean clone of commit 7c918b2 with an empty HOME, at the typical corner (tt,
+1.8 V, 27 °C) unless the row says otherwise. The channel's sign-off ended in
+SIGNOFF PASS, with all 40 rows and all three planted circuit and logic faults
+passed, and each drawn cell's own configuration ended in SIGNOFF PASS too.
+The commits after 7c918b2 redraw the cmfb and dda schematics with wires
+(their netlists compare equal), count the fault reruns once in the time
+report, and update the documents. Rows over a mismatch run give the mean
+plus or minus three sigma, or the worst sample where every sample must hold.
+Rows marked "extracted" depend on the drawn cells. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same table as a user guide.
 
 | Row | Limit | Figure at tt | Bench | Status |
 |---|---|---|---|---|
 | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz (extracted) | noise | met at every corner |
-| Residual input offset, 10 samples | within ±10 µV | -5.76 to 2.50 µV (extracted) | cfia_tran | met at every corner (-7.31 to 4.72 µV at ss) |
-| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.54 to 100.76 (extracted) | cfia_tran | met at every corner (98.78 to 101.26 over all three) |
-| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
+| Residual input offset, 10 samples | within ±10 µV | -5.70 to 2.51 µV (extracted) | cfia_tran | met at every corner (-7.29 to 4.72 µV at ss) |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.54 to 100.74 (extracted) | cfia_tran | met at every corner (98.77 to 101.26 over all three) |
+| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1901 to 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
 | Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1562 Hz (ss, 1.98 V) | filter_ac | met |
 | Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.0070 mV p-p | chain_tran | met at every corner (0.0157 mV at ff) |
-| Offset at out, 8 samples, read at 500 µs | within ±25 mV | -8.55 to 11.95 mV | chain_tran | met at every corner (-9.57 to 13.26 mV at ss) |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 699.3 µs | function | met at every corner (791.3 µs at ss) |
+| Offset at out, 8 samples, read at 500 µs | within ±25 mV | -8.53 to 11.92 mV | chain_tran | met at every corner (-9.57 to 13.31 mV at ss) |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 699.9 µs | function | met at every corner (793.5 µs at ss) |
 | Supply current | at most 200 µA at tt | 77.5 µA | function | met |
-| Power-down current at 85 °C, ff | at most 1 µA | 0.18 µA (ff) | powerdown | met |
-| Channel gain after ready, every corner | 96 to 104 | 99.86 (extracted) | function | met at every corner (100.25 at ss, 100.77 at ff) |
-| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.18 and 100.13, 0.05% apart (extracted) | transfer | met at every corner (0.13% at ss) |
-| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff (CMFB 53.6° at ff) | stability | met at every corner |
+| Power-down current at 85 °C, ff | at most 1 µA | 0.17 µA (ff) | powerdown | met |
+| Channel gain after ready, every corner | 96 to 104 | 99.85 (extracted) | function | met at every corner (100.26 at ss, 100.75 at ff) |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.16 and 100.12, 0.05% apart (extracted) | transfer | met at every corner (0.13% at ss) |
+| Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff | stability | met at every corner |
 | Gain margin of every loop (project rows) | at least 10 dB | 11.7 dB least, buffer_in at ff | stability | met at every corner |
-| Bias start-up from pd release | at most 50 µs | 0.24 µs | startup | met at every corner |
+| Bias start-up from pd release | at most 50 µs | 0.27 µs | startup | met at every corner |
 | Chop phase edges lost over a supply ramp and two pd releases (project row) | 0 | 0 | clock | met at every corner |
-| Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.005 ns | clock | met at every corner (0.025 ns at ss) |
-| Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.02 ns at ff) |
-| Model gain against the transistors | at most 1% | none | model | the model is not built yet |
-| Sequencer bench failures, reset unknowns | 0 | none | logic | the Icarus bench is not built yet |
-| Sequencer routing violations, setup and hold slack | 0, at least 0 ns | none | flow | the flow script is not built yet |
-| Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | none | drift | the bench is not built yet |
-| Residual input offset (stretch) | within ±3 µV | -4.44 to 1.48 µV (extracted) | cfia_tran | not met |
+| Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.05 ns at ss) |
+| Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.03 ns at ss) |
+| Model gain against the transistors | at most 1% | 0.17% (model against extracted) | model | met at every corner (0.56% at ss) |
+| Model gain from block runs (project row) | 98 to 102 | 100.65 (model) | model | met at every corner |
+| Sequencer bench failures, reset unknowns | 0 | 0 and 0 (RTL and synthesised netlist) | logic | met |
+| Sequencer routing violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0 ns | 0, 999.4 ns, 0.104 ns (routed layout) | flow | met |
+| Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | 52.6 ppm/°C (extracted) | drift | not met (53.5 at ss, 60.6 at ff) |
+| Residual input offset (stretch) | within ±3 µV | -5.70 to 2.51 µV (extracted) | cfia_tran | not met |
 
 Per-corner values are left in `build/signoff/shrewchop/spec/values.csv`.
 The project's own rows were added where a first cut passed the
 specification's rows while failing in a way that they could not see: the
 chop phases' duty and skew, the edge count, the one-sided gains, every
-loop's gain margin and the slow cutoff at the top of the supply range. Each
-drawn cell also has its own configuration (`signoff/chopper.toml`,
-`buffer_in.toml`, `buffer_fb.toml`, `rarray.toml`) with one row on that cell
-alone, and passes DRC and LVS there. A swapped feedback-modulator phase
-(`tests/faults/cfia_feedback_phase.patch`) and a misjoined chopper track
-(`tests/faults/chopper_bp_column.patch`) are planted in copies of the project
-by the sign-off's fault check, and are caught by the one-sided gain row and
-by LVS (CI on 52a1251).
+loop's gain margin, the slow cutoff at the top of the supply range and the
+model's own gain. Each drawn cell also has its own configuration
+(`signoff/chopper.toml`, `buffer_in.toml`, `buffer_fb.toml`, `rarray.toml`)
+with one row on that cell alone, and passes DRC and LVS there. Four planted
+faults are applied to copies of the project by the sign-off's fault check
+and were caught in that run: a swapped feedback-modulator phase
+(`tests/faults/cfia_feedback_phase.patch`, by the model bench's agreement
+row), R1 and R2 unit lengths swapped in the array's layout
+(`tests/faults/rarray_swapped_lengths.patch`, by the model's gain row), an
+off-by-one hold compare in the sequencer
+(`tests/faults/sequencer_hold_compare.patch`, by the logic bench) and a
+misjoined chopper track (`tests/faults/chopper_bp_column.patch`, by LVS).
 
 ![Wake-up and step response](doc/function_tt.png)
 
 The plot shows out - vref in the function bench at tt: pd falls at 20 µs, the
 filter is held at vref for eight chop cycles, then follows +1 mV × 100 and,
-from 1.3 ms, -1 mV × 100. It is drawn by `scripts/plot_function.py` from that
-run's `function.txt`.
+from 1.3 ms, -1 mV × 100. It is drawn by `scripts/plot_function.py` from the
+`function.txt` of that CI run.
 
 `signoff run signoff/shrewchop.toml` runs every bench at tt, ss
 (1.62 V, -40 °C) and ff (1.98 V, 85 °C). Its last line is the verdict, and
-only SIGNOFF PASS is signed off. The channel is not signed off yet, and its
-open items are listed in `signoff/pending`.
+only SIGNOFF PASS is signed off. The channel's configuration passes, and the
+project's own open items (the CI time against its aim, and circuit cases found
+outside the sign-off corners) are listed in `signoff/pending`.
+
+## CI time
+
+CI prints the core-seconds of each bench after the sign-off
+(`scripts/bench_times.py`), as the wall time of each single-threaded run. In
+the clean-clone run of 7c918b2 on 8 cores, `.ci/run` took 1439 s, 1404 s of
+them in the sign-off, and its simulations added up to about 9,800
+core-seconds, above the aim of 7,000 for a 2-core machine. On 2 cores that
+is about 82 minutes of simulation, within CI's 120 minutes.
+
+| Bench | Runs | Core-seconds |
+|---|---|---|
+| cfia_tran | 30 | 2966 |
+| chain_tran | 24 | 2733 |
+| function | 3 | 1103 |
+| clock | 3 | 639 |
+| stability | 3 | 571 |
+| transfer | 3 | 569 |
+| model | 3 | 218 |
+| drift | 3 | 156 |
+| flow (2 threads) | 1 | 92 |
+| noise, filter_ac, powerdown, startup, logic | 12 | 93 |
+| planted faults (model bench twice, logic once, chopper LVS, their builds and extraction) | 20 | 462 |
+| drawn cells' own configurations, extraction and DRC | 285 | 197 |
+| Sum | 390 | 9798 |
+
+The channel benches run at reltol 1e-3. cfia_tran and clock keep 1e-4 by
+their own option, because at 1e-3 single samples' residual offset moved by
+up to 2 µV and the clock's duty error by 0.8 ns. The two-tolerance runs are
+in `doc/design_notes.rst`.
 
 ## Setting up
 
@@ -141,14 +179,13 @@ While you work on a block, `signoff sim signoff/shrewchop.toml BENCH --corner tt
 runs one bench at one corner.
 
 `.ci/run` installs what the project uses, builds everything from source,
-passes the tests and runs the sign-off, printing the time of each stage.
-On 8 cores the CI run of commit 52a1251 took about 43 minutes (2060 s in the
-spec group of the channel's sign-off and 457 s in the planted fault's rerun
-of the transfer bench; 0b6c53d took about 34 minutes),
-above the 30-minute aim. The extracted drawn cells
-simulate finger by finger, and the mismatch runs of cfia_tran (30 runs) and
-chain_tran (24 runs) take most of the time. The function bench co-simulates
-the sequencer's netlist in Icarus, about 10 minutes a corner.
+passes the tests and runs the sign-off, printing the time of each stage and
+each bench's core-seconds.
+On 8 cores the CI run of commit 7c918b2 took 1439 s, within the 30-minute
+aim. The extracted drawn cells simulate finger by finger, and the mismatch
+runs of cfia_tran (30 runs) and chain_tran (24 runs) take most of the time
+(see CI time above). The function bench co-simulates the sequencer's netlist
+in Icarus.
 
 ## Layout of the project
 
