@@ -224,11 +224,10 @@ starts a new hold.
 Results
 -------
 
-The figures in this table are those of one whole sign-off run in CI on
-commit 52a1251, which repeated the figures of the CI run of 0b6c53d. They are
-the typical corner's (tt, 1.8 V, 27 C) unless the row says otherwise. Only
-the rows of the model and of gain drift, which that run did not have, come
-from single-bench runs of ``signoff sim`` named in the row. The source column
+The figures in this table are those of one whole run of the project's CI
+in a clean clone of commit 7c918b2, whose sign-off of the channel ended in
+SIGNOFF PASS. They are the typical corner's (tt, 1.8 V, 27 C) unless the row
+says otherwise. The source column
 says whether a figure comes from the model, from the schematic (transistor
 level, with junction areas and estimated wire loads) or from the extracted
 layout. Every bench that contains the amplifier simulates its four drawn
@@ -251,128 +250,134 @@ worst sample where every sample must hold.
      - at most 60 nV/rtHz
      - 47.1 nV/rtHz, met at every corner
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Residual input offset, 10 samples
      - within +-10 uV
-     - -5.76 to 2.50 uV (-7.31 to 4.72 uV at ss)
+     - -5.70 to 2.51 uV (-7.29 to 4.72 uV at ss)
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Residual input offset (stretch)
      - within +-3 uV
-     - -4.44 to 1.48 uV, not met
+     - -5.70 to 2.51 uV, not met
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Amplifier gain from +-1 mV, 10 samples
      - 98 to 102
-     - 99.54 to 100.76 (98.78 to 101.26 over all corners)
+     - 99.54 to 100.74 (98.77 to 101.26 over all corners)
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Gain drift, -40 C to 85 C (stretch)
      - at most 50 ppm/C
-     - 52.9 ppm/C at tt, 60.5 at ss, 60.6 at ff, not met
+     - 52.6 ppm/C at tt, 53.5 at ss, 60.6 at ff, not met
      - extracted layout
-     - drift bench, signoff sim at 3b2495a
+     - CI, 7c918b2
    * - Filter -3 dB frequency, out unloaded and 5 pF
      - 1500 Hz to 2500 Hz
-     - 1905 Hz (1507.5 Hz at ss, 2480 Hz at ff)
+     - 1901 to 1905 Hz (1507.5 Hz at ss, 2480 Hz at ff)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Filter -3 dB frequency at ss, -40 C, 1.98 V
      - 1500 Hz to 2500 Hz
      - 1562 Hz
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Chop ripple at out, worst of 8 samples
      - at most 1 mV p-p
      - 0.0070 mV p-p (0.0157 mV p-p at ff)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Offset at out, 8 samples, read at 500 us
      - within +-25 mV
-     - -8.55 to 11.95 mV (-9.57 to 13.26 mV at ss)
+     - -8.53 to 11.92 mV (-9.57 to 13.31 mV at ss)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Wake-up from pd release with 1 mV, to 1%
      - at most 1000 us
-     - 699.3 us (791.3 us at ss)
+     - 699.9 us (793.5 us at ss)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Supply current
      - at most 200 uA at tt
      - 77.5 uA
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Power-down current at 85 C, ff
      - at most 1 uA
-     - 0.18 uA
+     - 0.17 uA
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Channel gain after ready
      - 96 to 104
-     - 99.86 (100.25 at ss, 100.77 at ff)
+     - 99.85 (100.26 at ss, 100.75 at ff)
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - One-sided channel gains to +1 mV and to -1 mV
      - 96 to 104, within 1% of each other
-     - 100.18 and 100.13, 0.05% apart (0.13% at ss)
+     - 100.16 and 100.12, 0.05% apart (0.13% at ss)
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Phase margin of every loop
      - at least 45 degrees
      - 51.5 degrees least, buffer_in at ff
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Gain margin of every loop
      - at least 10 dB
      - 11.7 dB least, buffer_in at ff
      - extracted layout
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Bias start-up from pd release
      - at most 50 us
-     - 0.24 us
+     - 0.27 us
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Chop phase edges lost over a supply ramp and two pd releases
      - 0
      - 0
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Chop phase duty error, clk at 45% and 55%
      - at most 0.1 ns
-     - 0.005 ns (0.025 ns at ss)
+     - 0.01 ns (0.05 ns at ss)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Skew between phi and phib, clk at 45% and 55%
      - at most 0.1 ns
-     - 0.01 ns (0.02 ns at ff)
+     - 0.01 ns (0.03 ns at ss)
      - schematic
-     - CI, 52a1251
+     - CI, 7c918b2
    * - Model gain against the transistors
      - at most 1%
-     - 0.17% at tt
+     - 0.17% at tt (0.56% at ss, 0.09% at ff)
      - model, against the extracted layout
-     - model bench, signoff sim at ebf2b10
+     - CI, 7c918b2
+   * - Model gain from block runs
+     - 98 to 102
+     - 100.65 (100.24 at ss, 100.94 at ff)
+     - model
+     - CI, 7c918b2
    * - Sequencer bench failures and reset unknowns
      - 0
-     - none, not in that run
-     - RTL and netlist
-     - none yet
-   * - Sequencer routing violations, setup and hold slack
+     - 0 and 0
+     - RTL and synthesised netlist in Icarus
+     - CI, 7c918b2
+   * - Sequencer routing violations, setup and hold slack (slow and fast
+       corners, 5% derate)
      - 0, at least 0 ns
-     - none, not in that run
+     - 0, 999.4 ns, 0.104 ns
      - routed layout
-     - none yet
+     - CI, 7c918b2
 
-Every specification row on transistors was met at tt, ss and ff in that
-run, which ended in SIGNOFF OPEN with only the rows of the model and the
-logic open. Rows that are still open stand in the project's pending list.
+Every row of the specification was met at tt, ss and ff in that run, and
+the four planted faults were caught. The two stretch rows are printed and
+not met. The project's own open cases stand in its pending list.
 
 The gain drift bench runs the amplifier of the cfia_tran bench at the
 corner's process and supply, once at -40 C and once at 85 C for each
 polarity of a 1 mV input, and reads the mean output over the last two chop
-periods of each 40 us run. Its figure is the change of gain over the mean
-gain and the 125 C span. The gain rises with temperature by 0.66% at tt and
-0.76% at ss and ff. The prefilter's last charge settles with about 20 us, so
+periods of each 40 us run (tt, ss and ff in the run above). Its figure is the change of gain over the mean
+gain and the 125 C span. The gain rises with temperature by about 0.66% at tt
+and 0.76% at ff. The prefilter's last charge settles with about 20 us, so
 the figure still creeps at 40 us. A diagnostic run at tt outside the bench,
 with an 80 us record of the positive polarity, read 0.3 ppm/C more over its
 last two chop periods than over those that end at 40 us, so the printed
@@ -409,9 +414,8 @@ Plots
    Wake-up and step response, out - vref in the function bench at tt. pd
    falls at 20 us, the filter is held at vref for eight chop cycles, then
    follows +1 mV x 100 and, from 1.3 ms, -1 mV x 100. Drawn by
-   ``scripts/plot_function.py`` at d9123e4 from that run's
-   ``function.txt``. That run was on the schematic, before the core cells
-   were drawn.
+   ``scripts/plot_function.py`` from the ``function.txt`` of the CI run of
+   7c918b2, with the drawn cells extracted.
 
 The four drawn cells are placed common-centroid with dummies. Each picture
 is drawn by ``make pictures`` from the GDS that the cell's Magic script
