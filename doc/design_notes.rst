@@ -213,13 +213,13 @@ Cutoff falling with the supply
     filter_ac at ss gave 1534 Hz at 1.62 V and 1361.5 Hz at 1.98 V, and ff
     at 85 C and 1.8 V gave 2545 Hz, over the limit at a point inside the
     specification's ranges that no sign-off corner reached. The triode
-    pairs' sources sat at vdd and their gates near vref, so |vgs| followed
+    pairs' sources sat at vdd and their gates near vref, so ``|vgs|`` followed
     vdd. In a lone stack at ss, gm per volt of VC fell 14% from 1.27 V to
-    1.63 V of |vgs| through mobility degradation, which the beta multiplier
+    1.63 V of ``|vgs|`` through mobility degradation, which the beta multiplier
     does not see. At ss above 1.9 V the start-up pull-up also outran MS3 and
     fed the core, raising VC by 14% and every bias current by about 12%.
     The triode sources and wells now sit on a rail (vtr) held by a flipped
-    voltage follower at vref plus the |vgs| of one replica device at a fixed
+    voltage follower at vref plus the ``|vgs|`` of one replica device at a fixed
     share of the bias current, RC is referred to that rail, and MS3 is four
     times wider. filter_ac then gives 1507.5, 1535.2 and 1562.0 Hz at ss for
     1.62, 1.8 and 1.98 V, 1901 Hz at tt, and 2357.4, 2435.8 and 2480.2 Hz at
@@ -380,7 +380,7 @@ Source rail in dropout at 1.62 V
     At ff, 85 C and 1.62 V the rail sits 58 mV under vdd, the pass device is
     in triode and the rail loop's gain is -11 dB, so the stability bench
     finds no crossing and fails there. The cutoff at ff rises 3.3% from
-    1.62 V to 1.8 V, partly because the pairs' |vgs| falls in dropout. A
+    1.62 V to 1.8 V, partly because the pairs' ``|vgs|`` falls in dropout. A
     replica of W = 2 um leaves 0.22 V to 0.27 V of headroom at 1.62 V and
     narrows the ss-to-ff cutoff ratio from 1.645 to 1.578, but needs RC
     about 13.5% longer and leaves about 30 mV of triode margin at ff at the
