@@ -170,6 +170,7 @@ python3 -m pip install -r requirements.txt
 | `make test` | Runs the unit tests of the measurement scripts and the model (`python3 -m pytest -q tests`) |
 | `make pictures` | Draws the layout pictures `doc/layout_*.png` from the built GDS |
 | `make flow` | Places and routes the sequencer with the stock OpenROAD flow into `build/flow` (the `flow` bench runs the same script) |
+| `make model-records` | Runs the channel's transfer curve from -2 mV to +2 mV on transistors at tt, ss and ff and writes the model's long spectra and one-second noise records into `build/model-records`, outside CI |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 | `make levels` | Prints the channel's operating point at ss, outside CI (`LEVELS_CORNER=tt` for another corner) |
 | `make crossings` | Runs the block benches at the four corner crossings, the function bench at hold_cycles 5 and 15, the channel at ±2 mV full scale with vref at both ends, and a second wake-up, outside CI |
