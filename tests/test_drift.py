@@ -1,27 +1,16 @@
 """Drift post script on synthetic records."""
 
-import pathlib
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from test_post import run_post as run_bench_post
+
 PERIOD = 10e-6
 RUNS = [("cold", -40), ("hot", 85), ("cold", -40), ("hot", 85)]
 
 
 def run_post(folder):
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "post" / "drift.py"), "--dir", str(folder)],
-        capture_output=True, text=True, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
+    return run_bench_post("drift.py", folder)
 
 
 def record(gain, source, offset=3e-6, stop=40e-6):

@@ -108,6 +108,20 @@ module sequencer_tb;
         $display("case %s", name);
     endtask
 
+    // Change hold_cycles a number of edges into the count
+    task automatic change_while_counting(input string name, input int start_cycles,
+                                         input real release_at, input int edges_before,
+                                         input int new_cycles, input real change_at,
+                                         input int edges_after);
+        start_case(name);
+        hold_cycles = start_cycles[3:0];
+        set_pd_after_edge(1'b0, release_at);
+        wait_edges(SYNC_EDGES + edges_before);
+        set_cycles_after_edge(new_cycles, change_at);
+        wait_edges(edges_after);
+        set_pd_after_edge(1'b1, 0.29);
+    endtask
+
     // Draw from a fixed-seed linear congruential sequence
     int unsigned random_state = 32'd17;
 
@@ -191,45 +205,11 @@ module sequencer_tb;
         set_pd_after_edge(1'b1, 0.29);
 
         // hold_cycles changed while counting
-        start_case("limit lowered below the count");
-        hold_cycles = 4'd12;
-        set_pd_after_edge(1'b0, 0.41);
-        wait_edges(SYNC_EDGES + 7);
-        set_cycles_after_edge(6, 0.62);
-        wait_edges(8);
-        set_pd_after_edge(1'b1, 0.29);
-
-        start_case("limit lowered to the count");
-        hold_cycles = 4'd12;
-        set_pd_after_edge(1'b0, 0.13);
-        wait_edges(SYNC_EDGES + 6);
-        set_cycles_after_edge(7, 0.41);
-        wait_edges(8);
-        set_pd_after_edge(1'b1, 0.29);
-
-        start_case("limit lowered under 5 early in the count");
-        hold_cycles = 4'd12;
-        set_pd_after_edge(1'b0, 0.77);
-        wait_edges(SYNC_EDGES + 1);
-        set_cycles_after_edge(2, 0.88);
-        wait_edges(10);
-        set_pd_after_edge(1'b1, 0.29);
-
-        start_case("limit lowered to 0 late in the count");
-        hold_cycles = 4'd15;
-        set_pd_after_edge(1'b0, 0.29);
-        wait_edges(SYNC_EDGES + 10);
-        set_cycles_after_edge(0, 0.13);
-        wait_edges(8);
-        set_pd_after_edge(1'b1, 0.29);
-
-        start_case("limit raised during the count");
-        hold_cycles = 4'd6;
-        set_pd_after_edge(1'b0, 0.62);
-        wait_edges(SYNC_EDGES + 2);
-        set_cycles_after_edge(14, 0.29);
-        wait_edges(18);
-        set_pd_after_edge(1'b1, 0.29);
+        change_while_counting("limit lowered below the count", 12, 0.41, 7, 6, 0.62, 8);
+        change_while_counting("limit lowered to the count", 12, 0.13, 6, 7, 0.41, 8);
+        change_while_counting("limit lowered under 5 early in the count", 12, 0.77, 1, 2, 0.88, 10);
+        change_while_counting("limit lowered to 0 late in the count", 15, 0.29, 10, 0, 0.13, 8);
+        change_while_counting("limit raised during the count", 6, 0.62, 2, 14, 0.29, 18);
 
         start_case("limit changed in the synchroniser");
         hold_cycles = 4'd15;
