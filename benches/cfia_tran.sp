@@ -9,9 +9,10 @@ CFIA chopped transient at 0 and +-1 mV
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Thermopile at 0.3 V, 0 then +1 mV then -1 mV differential
-vtp tp 0 pwl(0 0.3 70u 0.3 70.1u 0.3005 135u 0.3005 135.1u 0.2995 200u 0.2995)
-vtn tn 0 pwl(0 0.3 70u 0.3 70.1u 0.2995 135u 0.2995 135.1u 0.3005 200u 0.3005)
+* Thermopile at 0.3 V, one run each at 0, +1 mV and -1 mV differential
+.param level=0
+vtp tp 0 {0.3 + level/2}
+vtn tn 0 {0.3 - level/2}
 rsp tp inp 40k
 rsn tn inn 40k
 
@@ -30,13 +31,14 @@ rref vref_src vref 100
 xdut inp inn clk pd hold vref out phi vdd vss channel
 cload out 0 5p
 
-* Start the prefilter level
-* The operating point holds the choppers still, so the amplifier output and
-* the filter's 20 MOhm prefilter sit at the static offset times 100. Once the
-* chopping starts, the prefilter discharges through the amplifier output for
-* tens of us and shifts the zero reading, so it starts at the output's common
-* mode on both sides instead.
-.ic v(xdut.xfilter.np)={0.264*vdd} v(xdut.xfilter.nn)={0.264*vdd}
+* Start the prefilter where it settles
+* The prefilter's 20 MOhm and 0.7 pF settle with a time constant of 22 us
+* at tt and 27 us at ss, and until then the amplifier output carries part
+* of their charging current, which read the gain about 0.5% low 35 us after
+* a step. Each run starts both sides at the operating point's output common
+* mode, apart by the output's 100 times the input.
+.param prefilter_cm=0.45
+.ic v(xdut.xfilter.np)={prefilter_cm + 50*level} v(xdut.xfilter.nn)={prefilter_cm - 50*level}
 
 .save v(xdut.outp) v(xdut.outn) v(xdut.xamp.xcm.vi)
 
@@ -47,12 +49,30 @@ cload out 0 5p
 
 .control
 set num_threads=1
-tran 100n 200u 0 200n
-wrdata cfia_tran.txt v(xdut.outp,xdut.outn)
 
-* Report the output common mode over the zero-input window
+* Take the prefilter's start from the operating point
+op
+let output_cm = (v(xdut.outp) + v(xdut.outn))/2
+alterparam prefilter_cm = $&output_cm
+
+* Zero input
+* The chopped square of the raw offset leaves the prefilter a tail of its
+* own, so this run keeps its 40 us of settling.
+reset
+tran 100n 70u 0 200n
+wrdata cfia_zero.txt v(xdut.outp,xdut.outn)
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 meas tran out_cm_v avg out_cm from=40u to=70u
 meas tran cm_trim_v avg v(xdut.xamp.xcm.vi) from=40u to=70u
+
+* +1 mV and -1 mV
+alterparam level=1m
+reset
+tran 100n 30u 0 200n
+wrdata cfia_positive.txt v(xdut.outp,xdut.outn)
+alterparam level=-1m
+reset
+tran 100n 30u 0 200n
+wrdata cfia_negative.txt v(xdut.outp,xdut.outn)
 .endc
 .end

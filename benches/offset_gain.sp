@@ -14,9 +14,10 @@ CFIA gain against a known raw offset
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Thermopile at 0.3 V, 0 then +1 mV then -1 mV differential
-vtp tp 0 pwl(0 0.3 70u 0.3 70.1u 0.3005 135u 0.3005 135.1u 0.2995 200u 0.2995)
-vtn tn 0 pwl(0 0.3 70u 0.3 70.1u 0.2995 135u 0.2995 135.1u 0.3005 200u 0.3005)
+* Thermopile at 0.3 V, one run each at 0, +1 mV and -1 mV differential
+.param level=0
+vtp tp 0 {0.3 + level/2}
+vtn tn 0 {0.3 - level/2}
 rsp tp inp 40k
 rsn tn inn 40k
 
@@ -53,11 +54,31 @@ xcm r2c vcmfb pd ib_cm vdd vss cmfb
 xfilter outp outn vref hold out ib_gm1 ib_gm2 vcref vdd vss filter
 cload out 0 5p
 
+* Start the prefilter where it settles, as in cfia_tran
+.param prefilter_cm=0.45
+.ic v(xfilter.np)={prefilter_cm + 50*level} v(xfilter.nn)={prefilter_cm - 50*level}
+
 .save v(outp) v(outn)
 
 .control
 set num_threads=1
-tran 10n 200u 0 20n
-wrdata cfia_tran.txt v(outp,outn)
+
+* Take the prefilter's start from the operating point
+op
+let output_cm = (v(outp) + v(outn))/2
+alterparam prefilter_cm = $&output_cm
+
+* Zero input, then +1 mV and -1 mV
+reset
+tran 10n 70u 0 20n
+wrdata cfia_zero.txt v(outp,outn)
+alterparam level=1m
+reset
+tran 10n 30u 0 20n
+wrdata cfia_positive.txt v(outp,outn)
+alterparam level=-1m
+reset
+tran 10n 30u 0 20n
+wrdata cfia_negative.txt v(outp,outn)
 .endc
 .end

@@ -689,6 +689,54 @@ Sign-off too long for a 2-core machine
     read 1169, 1192 and 1086 against the model's 100.7, 100.2 and 100.9, so
     model_agreement fails by about 91% at each corner.
 
+cfia_tran read the gain on the prefilter's tail
+    The one-period means of cfia_tran's record still moved at the end of
+    each window. After each 1 mV step they approached their final value by a
+    factor of 0.64 per chop period at tt and 0.69 at ss, a single exponential
+    of 22 us and 27 us. It is the prefilter's 20 MOhm and 0.7 pF charging
+    through the amplifier's output, and the same run without the filter's
+    transconductors gave 20 us and the same final value. The windows 35 us
+    after each step caught the output 0.4% below its final value at tt and
+    0.6% at ss, so the gain read low by as much, while the residual offset
+    moved by under 0.2 uV. The zero-input window carries a tail of its own
+    (up to 300 uV at the output at ss, in the samples with the largest raw
+    offset), from the prefilter's start against the chopped square.
+
+    The bench now runs the zero input, +1 mV and -1 mV as three transients,
+    each starting the prefilter at the operating point's output common mode,
+    50 times the input apart on each side. The steps then settle within one
+    chop period, and their windows are 10 to 30 us. The zero-input run keeps
+    its 70 us and its window of 40 to 70 us. Starting the prefilter a tenth
+    of the held output off its mean removed that tail in nine of ten ss
+    samples but doubled it in the tenth (sample 2), so it was not taken.
+
+    The old and new decks ran the locked 10-sample mismatch run at tt, ss and
+    ff (``signoff sim signoff/shrewchop.toml cfia_tran``, drawn cells
+    extracted, other blocks schematic). The gain of every sample rose by
+    0.41 to 0.42% at tt, 0.60 to 0.63% at ss and 0.24 to 0.25% at ff. The
+    final values that the old records tend to, taken from their last three
+    period means, were 100.51 at tt nominal and 100.94 in ss sample 3,
+    against 100.50 and 100.90 from the new deck. The residual offset moved by
+    at most 0.054 uV at tt, 0.077 uV at ss and 0.008 uV at ff. The gain row
+    reads 99.96 to 101.16 at tt, 99.40 to 101.21 at ss and 100.20 to 101.50
+    at ff (mean and three sigma) against 98 to 102. One run at tt without
+    mismatch took 53 s of wall time against 72 s, and ss sample 1 took 55 s
+    of CPU time against 74 s.
+
+Clock generator's share of the channel benches
+    One cfia_tran run at tt spent 70 s with the clock generator on
+    transistors and 11 s with phi and phib from two pulse sources of 100 ps
+    edges. With the generator the run took 42,000 Newton iterations over
+    8,800 time points, 2,100 of them rejected, against 7,700 iterations and
+    100 rejected points without it.
+    Keeping the output drivers (mux2_1, inv_1, nor2_1 and clkbuf_16) behind
+    an ideal divider took 42 s, and clock pin edges of 0.2 ns in place of
+    2 ns took 68 s. The ideal phases moved the ss samples by up to 5.6 uV of
+    residual offset and 0.43% of gain, because the generator's phases
+    overlap by about 50 ps at ss against 10 ps at tt and its edges take 70 to
+    120 ps. The channel benches keep the generator on transistors, as the
+    specification requires between the IP's blocks.
+
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
     configurations, still feed the buffer from an ideal 1 uA source, load it

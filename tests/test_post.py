@@ -34,16 +34,17 @@ def write(path, time, *columns):
     np.savetxt(path, np.column_stack(pairs))
 
 
-def cfia_record(gain, offset):
-    time = np.linspace(0, 200e-6, 40001)
-    source = np.where(time < 70.05e-6, 0.0, np.where(time < 135.05e-6, 1e-3, -1e-3))
-    ripple = 0.15 * np.sin(2 * np.pi * time / PERIOD)
-    return time, gain * (source + offset) + ripple
+def cfia_records(folder, gain, offset, stop=30e-6):
+    for name, source in (("zero", 0.0), ("positive", 1e-3), ("negative", -1e-3)):
+        end = stop + 40e-6 if name == "zero" else stop
+        time = np.linspace(0, end, 6001)
+        ripple = 0.15 * np.sin(2 * np.pi * time / PERIOD)
+        write(folder / f"cfia_{name}.txt", time, gain * (source + offset) + ripple)
 
 
 @pytest.mark.parametrize("gain, offset", [(100.0, 4e-6), (98.0, -7e-6), (-101.0, 2e-6)])
 def test_cfia_tran_known_answer(tmp_path, gain, offset):
-    write(tmp_path / "cfia_tran.txt", *cfia_record(gain, offset))
+    cfia_records(tmp_path, gain, offset)
     status, figures = run_post("cfia_tran.py", tmp_path)
     assert status == 0
     assert figures["gain"] == pytest.approx(gain, rel=1e-3)
@@ -51,20 +52,21 @@ def test_cfia_tran_known_answer(tmp_path, gain, offset):
 
 
 def test_cfia_tran_missing_record_fails(tmp_path):
+    cfia_records(tmp_path, 100.0, 0.0)
+    (tmp_path / "cfia_negative.txt").unlink()
     status, _ = run_post("cfia_tran.py", tmp_path)
     assert status != 0
 
 
 def test_cfia_tran_short_record_fails(tmp_path):
-    time, output = cfia_record(100.0, 0.0)
-    keep = time < 150e-6
-    write(tmp_path / "cfia_tran.txt", time[keep], output[keep])
+    cfia_records(tmp_path, 100.0, 0.0, stop=25e-6)
     status, _ = run_post("cfia_tran.py", tmp_path)
     assert status != 0
 
 
 def test_cfia_tran_garbled_record_fails(tmp_path):
-    (tmp_path / "cfia_tran.txt").write_text("time value\n0 x\n")
+    cfia_records(tmp_path, 100.0, 0.0)
+    (tmp_path / "cfia_zero.txt").write_text("time value\n0 x\n")
     status, _ = run_post("cfia_tran.py", tmp_path)
     assert status != 0
 

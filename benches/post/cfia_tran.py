@@ -3,22 +3,27 @@
 import _common
 from shrewchop.measure import finite, load_wrdata, window_mean
 
-# Averaging windows, three whole chop periods at the end of each input step
+# Averaging windows, whole chop periods at the end of each run
 ZERO = (40e-6, 70e-6)
-POSITIVE = (105e-6, 135e-6)
-NEGATIVE = (170e-6, 200e-6)
+STEP_WINDOW = (10e-6, 30e-6)
 STEP = 1e-3
+
+
+def level(folder, name, window):
+    """Mean output of one run over its window."""
+    path = folder / f"cfia_{name}.txt"
+    print(f"reading {path}")
+    time, (output,) = load_wrdata(path, 1)
+    return window_mean(time, output, *window)
 
 
 def measure():
     arguments = _common.parser(__doc__).parse_args()
     folder = _common.run_folder(arguments)
-    print(f"reading {folder / 'cfia_tran.txt'}")
-    time, (output,) = load_wrdata(folder / "cfia_tran.txt", 1)
+    zero = level(folder, "zero", ZERO)
+    positive = level(folder, "positive", STEP_WINDOW)
+    negative = level(folder, "negative", STEP_WINDOW)
 
-    zero = window_mean(time, output, *ZERO)
-    positive = window_mean(time, output, *POSITIVE)
-    negative = window_mean(time, output, *NEGATIVE)
     gain = finite("gain", (positive - negative) / (2 * STEP))
     if gain == 0:
         raise _common.MeasureError("gain is zero")
