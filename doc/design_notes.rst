@@ -739,19 +739,59 @@ Clock generator's share of the channel benches
 
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
-    configurations, still feed the buffer from an ideal 1 uA source, load it
-    with a fixed summing node, and hold R2's low end at 0.35 V. An in-situ
-    version was tried for buffer_fb: the whole amplifier with the bias cell,
-    the clock generator holding the chop phases, the filter's prefilter as
-    its load, and 3.5 mV across the thermopile (2 mV of full scale and
-    1.5 mV of raw offset at three sigma, which the held choppers pass as a
-    static level). Without mismatch it gave a follower error of -0.024,
-    0.016 and -0.026 mV at tt, ss and ff, with R2's low end at 0.316, 0.267
-    and 0.365 V. Each run took about 6 s against well under 1 s for the
-    present deck, so the 30-sample rows at three corners would add about
-    1,100 core-seconds for the two buffers, which the sign-off's 7,000 does
-    not hold yet. The drawn cells' benches are left as they are, and this
-    case stays open.
+    configurations, feed the buffer from an ideal 1 uA source, load it with
+    a fixed summing node, and hold R2's low end at 0.35 V, while at ss it
+    sits near 0.30 V without mismatch and lower with it, so those rows can
+    not see the buffers' headroom. Decks that run the whole amplifier were
+    tried as those rows' benches, but a drawn cell's own configuration
+    needs every cell of its deck drawn, and the bias cell, the fold and the
+    CMFB are schematics only, so ``signoff run`` failed the configuration.
+    The cells' own benches are left as they were (pending row
+    follow_bench_loads), and ``benches/held.sp`` carries the in-situ rows in
+    shrewchop.toml instead, where the four drawn cells are taken from their
+    layouts and the rest from schematics.
+
+    The held bench has the bias cell, the clock generator with its pin
+    clock stopped and its power-down pin high, which forces phi low and
+    phib high, and the whole amplifier without the filter, whose prefilter
+    draws no DC current. One DC sweep from +2 mV to -2 mV in 0.5 mV steps
+    gives the raw offset (output at zero input over the static gain from
+    -0.5 to +0.5 mV), the input buffer's gain over full scale, and the
+    feedback buffer's error across R2 at the end of the sweep where R2
+    carries full scale plus the sample's own raw offset, with R2's low end
+    there as ``r2_low_v``. Each run takes 2 to 3.5 s of CPU.
+
+    ``signoff sim signoff/shrewchop.toml held --samples 30`` on the
+    schematic at tt, ss and ff: the input buffer's gain error is -0.057 to
+    -0.012% at tt, -0.021 to 0.072% at ss and -0.157 to -0.070% at ff
+    (three sigma -0.175% at ff, limit +-0.3%); the feedback buffer's error
+    across R2 three sigma 45.4 mV at ss (limit +-75 mV), with R2's low end
+    as low as 0.251, 0.198 and 0.304 V; the raw offset's sigma is 1.41 mV
+    at every corner, 4.33 mV at three sigma against 1.5 mV (pending row,
+    the raw-offset issue).
+
+Held bench's operating point at ss
+    The first held deck set nodesets on the amplifier only. At ss every
+    sweep point then needed dynamic gmin stepping, about 8,000 Newton
+    iterations and 10 s a run against 1.4 s at tt and ff, and the same
+    mismatch sample gave a raw output of +34 mV under ``signoff sim`` and
+    -116 mV when the deck was rerun by hand. Probe: the two solutions were
+    dumped node by node. They differed in the bias cell (its pfet gate 22 mV
+    apart, 19% in current) and everything it feeds. Rerun at reltol 1e-6
+    from either solution as a nodeset, the operating point went to the
+    +34 mV state in under 25 iterations, and from the -116 mV state even at
+    reltol 1e-3; so -116 mV was where the gmin-stepping path stopped at
+    reltol 1e-3, not a second state of the circuit. The bias cell's own
+    loop, broken at the gate of its resistor-degenerated pfet and swept, has
+    one crossing at each corner with a loop gain of 0.58 (tt), 0.59 (ss) and
+    0.58 (ff), so it is not marginal. The Newton iteration's trouble was the
+    clock generator: its state nodes are held by keepers, so each is
+    bistable, and started from zero the iteration took over 100 steps at
+    ss and fell back to gmin stepping. Fix: nodesets on the clock
+    generator's nodes at its power-down state, the state its forced pins
+    give in the circuit. The run then converges directly in 65 iterations,
+    2 s, and gives +34 mV with and without OMP_NUM_THREADS=1, the setting in
+    which the two earlier runs differed.
 
 Planted fault left without a value at ss
     In CI on 0b6c53d the swapped feedback-modulator phase drove gain_pos to
