@@ -737,6 +737,28 @@ Clock generator's share of the channel benches
     120 ps. The channel benches keep the generator on transistors, as the
     specification requires between the IP's blocks.
 
+chain_tran started at the filter's operating point
+    chain_tran holds the filter at vref until 20 us and stops at 500 us,
+    where its offset still moves by about 0.2 mV per 100 us. A shorter
+    record was tried on a scratch copy of the deck, with hold low from the
+    start, so that the operating point carries the filter's own offset, and
+    the prefilter started at the operating point's output common mode. At
+    ss (8 samples, ``signoff sim``, schematic) the reading moved by up to
+    1.7 mV in the first 200 us. A probe of sample 4 showed why: the first
+    chop phase lasted a whole half period at the static output of -139 mV,
+    so the prefilter ran 12 mV off its steady triangle, and the filter
+    integrated that for 50 us. With the pin clock starting high, its first
+    rising edge and the first phase edge come at 2.5 us, a quarter period,
+    and the prefilter then starts on its triangle. At 300 us six of the
+    eight samples read within 0.10 mV of a 1 ms record of the present deck,
+    against up to 0.25 mV for the present deck at 500 us. Samples 6 and 8
+    read 0.83 and 0.71 mV off (0.21 and 0.52 mV for the present deck),
+    because their operating points hold the output common mode near 1.55 V,
+    past the CMFB's range at ss with the choppers still, and the chopped
+    loop takes 30 us to pull it back. The record was not shortened. It can
+    be retried once the raw offset is within its row, since a smaller
+    static offset also keeps the held common mode in range.
+
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
     configurations, feed the buffer from an ideal 1 uA source, load it with
