@@ -752,10 +752,10 @@ chain_tran started at the filter's operating point
     and the prefilter then starts on its triangle. At 300 us six of the
     eight samples read within 0.10 mV of a 1 ms record of the present deck,
     against up to 0.25 mV for the present deck at 500 us. Samples 6 and 8
-    read 0.83 and 0.71 mV off (0.21 and 0.52 mV for the present deck),
-    because their operating points hold the output common mode near 1.55 V,
-    past the CMFB's range at ss with the choppers still, and the chopped
-    loop takes 30 us to pull it back. The record was not shortened. It can
+    read 0.83 and 0.71 mV off (0.21 and 0.52 mV for the present deck). A
+    probe of sample 8 found its operating point with the output common mode
+    near 1.55 V, past the CMFB's range at ss with the choppers still, which
+    the chopped loop takes 30 us to pull back; sample 6 was not probed. The record was not shortened. It can
     be retried once the raw offset is within its row, since a smaller
     static offset also keeps the held common mode in range.
 
