@@ -759,6 +759,31 @@ chain_tran started at the filter's operating point
     be retried once the raw offset is within its row, since a smaller
     static offset also keeps the held common mode in range.
 
+Transfer records started at the chopped level
+    The transfer bench starts each of its three records from the static
+    operating point and reads them over 260 to 300 us. The same deck run to
+    1 ms at tt and ss without mismatch (``signoff sim``, scratch copy, drawn
+    cells extracted) read the one-sided gains 100.338 and 100.185 at tt and
+    99.867 and 99.606 at ss, against 100.163 and 100.117 at tt and 99.329 and
+    99.198 at ss at 300 us, so the present records read up to 0.17% low at
+    tt and 0.54% at ss, and the asymmetry 0.15% at tt and 0.26% at ss at
+    1 ms against 0.05% and 0.13% at 300 us.
+
+    A scratch deck started each record twice: a 30 us run for the
+    amplifier's chopped output, then the record with the prefilter preset
+    to that output and the pin clock starting high, so that the prefilter
+    starts on its steady triangle. At tt the amplifier's mean then sat at
+    its final value from 10 us on, but the first run had read it 1% low,
+    because its prefilter started from zero and drew charging current
+    through the amplifier's output (as cfia_tran found), so the record
+    still moved by 1.1 mV over 300 us. At ss every record started with out
+    at 1.26 mV whatever the level: the static operating point holds the
+    amplifier's output common mode near 1.6 V, past the CMFB's range with
+    the choppers still (pending row cmfb_range_ss), so the preset put the
+    prefilter and the translator's input there. The deck was not taken. A
+    preset taken from the chopped run's common mode as well, once the raw
+    offset is within its row, is the next attempt.
+
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
     configurations, feed the buffer from an ideal 1 uA source, load it with
