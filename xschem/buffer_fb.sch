@@ -208,7 +208,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {63 kOhm keeps the gain margin with the wider pair} 1950 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=CCA model=cap_mim_m3_1 W=17.5 L=50.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=CCA model=cap_mim_m3_1 W=16.5 L=53.5 MF=1 spiceprefix=X}
 T {1.76 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 2160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 240 0 0 {name=MPA
 L=2
@@ -366,7 +366,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 T {63 kOhm keeps the gain margin with the wider pair} 4150 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 200 0 0 {name=CCB model=cap_mim_m3_1 W=17.5 L=50.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 200 0 0 {name=CCB model=cap_mim_m3_1 W=16.5 L=53.5 MF=1 spiceprefix=X}
 T {1.76 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 4360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 240 0 0 {name=MPB
 L=2
