@@ -29,7 +29,8 @@ Gain against raw offset
     The raw offset reached about three times the planned 1.5 mV at three
     sigma, and the output square reached +-0.5 V in one sample. The gain error
     grows with the square (about +0.2% at 150 mV, -3.2% at 510 mV). The
-    buffer_in pairs dominate it, so they are now W = 80 um, L = 2 um. Their
+    buffer_in pairs dominate it, so they became W = 80 um, L = 2 um (since
+    resized again, under Raw offset with the choppers held). Their
     Miller capacitors had to double to 0.58 pF, because the buffer loop
     otherwise had 16 degrees of margin. The slower buffer loop lowers the
     nominal gain by 1.3%, so the R2 units are 1.8% longer than the R1 units.
@@ -47,7 +48,8 @@ A hidden in-phase mode of the input buffer
     followers only when they move apart, so in phase their loop gain is about
     3.7 times higher. Probed on both halves at once, that mode had 32 to 44
     degrees and 3 to 5 dB of margin, which the one-sided probe hid. The pass
-    current is now 5 uA, the second stage 3 uA, Rz 29 kOhm and Cc 0.97 pF,
+    current is now 5 uA, the second stage 3 uA, Rz 29 kOhm and Cc 0.97 pF
+    (49 kOhm and 2.4 pF since the input pairs grew),
     and the stability bench probes each buffer in both modes and prints
     every loop's gain margin. Both modes keep at least 51.8 degrees and
     12.6 dB at tt, ss and ff.
@@ -87,7 +89,8 @@ Gain centre against the buffers' settling
     corner (100.24, 101.22 and 102.61), 15 uA starved the fold's cascodes at
     ss (96.6), and a faster first stage left the in-phase loop with 8.7 dB
     of gain margin at ff. buffer_fb is now slowed instead, so that its loss
-    tracks buffer_in's: 0.49 pF Miller capacitors and a 4 uA second stage
+    tracks buffer_in's: 0.49 pF Miller capacitors (1.77 pF since the input
+    pairs grew) and a 4 uA second stage
     (MFA and MFB W = 32 um, MDA and MDB W = 8 um, each in four fingers),
     which leaves a spread of 1.09% against 2.36% without mismatch. The R2
     units are 87.26 um long (design ratio 98.2). cfia_tran on the extracted
@@ -156,6 +159,222 @@ Wake-up slowed by the common-mode trim's start-up
     With them the stability bench gives pm_cmfb of at least 53.6 degrees at
     tt, ss and ff (schematic), and the function bench at ss a wake-up of
     791.3 us.
+
+Raw offset with the choppers held
+---------------------------------
+
+The held bench (``signoff sim signoff/shrewchop.toml held --samples 30``)
+gave the amplifier's raw offset a sigma of 1.41 mV at tt, ss and ff on
+4aaa5f4, 4.33 mV at three sigma against the specification's 1.5 mV.
+
+Each device's share was found on the schematic at tt without mismatch. A
+copy of the held run folder was run once for every transistor of buffer_in,
+buffer_fb, fcascode, cmfb and the bias cell, with a 1 mV source in series
+with its gate, and once for every resistor, 1% longer. The change of the
+raw offset is the device's slope, in mV at the input per mV of threshold or
+per 1% of resistance. The kit's mismatch model varies only the threshold of
+these transistors (its oxide term is commented out) and the sheet
+resistance of res_high_po, so a share is the slope times the device's own
+sigma from the kit's coefficients: 3.356 mV um (nfet_01v8), 5.456 mV um
+(nfet_01v8_lvt), 5.856 mV um (pfet_01v8) and 10.89 mV um (pfet_01v8_lvt)
+over the square root of W L, and 2.06% um over the square root of W L for
+res_high_po. The shares add in root-sum-square. On 4aaa5f4 they give
+1.26 mV, and 200 mismatch samples of the same schematic give 1.24 mV. The
+30 locked samples read 1.41 mV, so they sit about 14% above the mean of
+their own spread.
+
+Each group below is a matched set of devices (both halves of both buffers
+where the cell has them). Sigma is that of one device, and the group share
+is the root-sum-square of its devices' shares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 10 10 12 12
+
+   * - Group
+     - Devices on 4aaa5f4, then 7e9e5d8
+     - Sigma, 4aaa5f4
+     - Slope
+     - Share, 4aaa5f4 (mV)
+     - Share, 7e9e5d8 (mV)
+   * - buffer_in input pairs
+     - MIA1 to MIB2, pfet_01v8 80/2, then 160/4
+     - 0.463 mV
+     - 1.00
+     - 0.926
+     - 0.463
+   * - buffer_in loads
+     - MLA1 to MLB2, nfet_01v8 4/2, then 24/6
+     - 1.254 mV
+     - 0.25, then 0.19
+     - 0.621
+     - 0.104
+   * - buffer_in load degeneration
+     - RLA1 to RLB2, 45 kOhm 0.35 um wide, then 67 kOhm 1.41 um wide
+     - 0.523%
+     - 0.41, then 0.47 mV/%
+     - 0.428
+     - 0.097
+   * - fcascode top sources
+     - MTP, MTN, pfet_01v8 34/4, then 102/12
+     - 0.502 mV
+     - 0.39
+     - 0.279
+     - 0.094
+   * - buffer_fb input pairs
+     - MIA1 to MIB2, pfet_01v8_lvt 0.5/2, then 2/1
+     - 10.89 mV
+     - 0.010
+     - 0.221
+     - 0.157
+   * - buffer_in R1-end sinks
+     - MSA, MSB, nfet_01v8 10/8
+     - 0.371 mV
+     - 0.22
+     - 0.116
+     - 0.116
+   * - fcascode output sinks
+     - MFP, MFN, MKP, MKN, nfet_01v8 8/4
+     - 0.596 mV
+     - 0.09
+     - 0.111
+     - 0.108
+   * - buffer_fb loads
+     - MLA1 to MLB2, nfet_01v8 2/4
+     - 1.308 mV
+     - 0.028, then 0.013
+     - 0.074
+     - 0.033
+   * - buffer_fb R2-end sinks
+     - MSA, MSB, nfet_01v8 6/8
+     - 0.487 mV
+     - 0.086
+     - 0.059
+     - 0.059
+   * - Every other device
+     - tails, second stages, pass devices, cascodes, CMFB, bias cell
+     -
+     - under 0.007
+     - 0.008
+     - 0.006
+   * - Total
+     -
+     -
+     -
+     - 1.26
+     - 0.545
+
+Widths and lengths are W/L in um. The input pairs' slope of one holds
+whatever their size, because each pair's offset stands in series with the
+input, and four such devices give 11.7 mV um over the square root of each
+one's area. Meeting 1.5 mV at three sigma with the rest at 0.23 mV needs
+about 800 um2 per input device, and 1.2 mV needs about 1,300 um2. The
+loads refer to the input through the ratio of their degenerated
+transconductance to the pair's, so a larger drop across the degeneration
+lowers their slope, while the resistors' own share falls with their area.
+Headroom at ff sets the drop: 90 kOhm left the mirror-side input devices
+37 mV from triode there, and 67 kOhm with loads of 12/6 gave an input
+buffer gain error of -0.31% at ff (held, three sigma, limit 0.3%). Loads
+of 24/6 lower the mirror node, keep those devices 248 mV from triode at ff
+and bring the error back to -0.16%.
+
+Larger input pairs slow the input buffer. Their gates load the R1 ends and
+couple the tails into the 40 kOhm inputs, so with 1,280 um2 per device the
+in-phase loop had -1.1 degrees and -0.4 dB of margin at tt. The Miller
+capacitors must then grow, and the amplifier's gain falls with the
+buffer's settling after each chop edge, unless the feedback buffer is
+slowed by the same fraction at every corner. Its pairs at 0.5/2 run in
+strong inversion, so its speed moves less with the bias current than the
+input buffer's, whose pairs run in weak inversion. The short 2/1 pairs
+track better. Three sizings were tried, each on the schematic with
+``signoff sim`` at tt, ss and ff (stability and cfia_tran without
+mismatch, held over the 30 locked samples), in copies of the run folders
+for the first two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 36
+
+   * - Attempt
+     - Change
+     - Figures
+   * - 1, pairs of 1,280 um2
+     - MIA1 to MIB2 320/4, loads 8/4, degeneration 67 kOhm, Miller
+       capacitors 3.9 pF with 40 kOhm, buffer_fb pairs 1/2 and 0.98 pF,
+       top sources 68/8
+     - In-phase loop of buffer_in 51.1 degrees and 11.0 dB at ff. Gain
+       92.6, 96.2 and 98.7 at ss, tt and ff (100.16, 100.50 and 100.84 on
+       4aaa5f4), so the gain row would fail. Raw offset about 1.4 mV at
+       three sigma from the table, after the degeneration is made wide.
+       Not kept
+   * - 2, pairs of 960 um2
+     - MIA1 to MIB2 240/4, loads 12/6, Miller capacitors 2.9 pF with
+       40 kOhm, buffer_fb pairs 1.5/2 and 0.98 pF, top sources 102/12
+     - Gain 94.9, 97.5 and 99.3 at ss, tt and ff. buffer_fb gain margin
+       9.3 dB at ff. Raw offset about 1.37 mV at three sigma from the
+       table. Not kept
+   * - 3, pairs of 640 um2 (7e9e5d8, fafc362)
+     - MIA1 to MIB2 160/4, loads 24/6, degeneration 67 kOhm 1.41 um wide,
+       Miller capacitors 2.4 pF with 49 kOhm; buffer_fb pairs 2/1, Miller
+       capacitors 1.77 pF (16.5 um by 53.5 um) with 63 kOhm; top sources
+       102/12 with their diode 24/12
+     - Gain 99.24, 100.07 and 101.16 at ss, tt and ff without mismatch.
+       Raw offset 1.64 mV at three sigma from the table, 1.57 mV from 200
+       samples; the locked 30 samples give the figures below. Kept, the row
+       still unmet
+
+Output sinks at 16/8 and R1-end sinks at 20/16 were tried as well. The
+output sinks' controlled half then loaded the CMFB's gate node fourfold and
+took its phase margin at tt from 55.7 to 31.3 degrees, and the R1-end sinks
+at a length of 16 um no longer fit the sink block's shared gate stripes
+with the bias diodes, so both stay at their old sizes.
+
+The held bench on fafc362 with both buffers extracted (30 locked samples,
+every other block schematic) gives the raw offset as mean and three sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Mean and three sigma (mV)
+     - Input buffer in situ (%)
+     - Feedback buffer in situ (mV)
+   * - tt
+     - 0.557
+     - -1.82 to 1.52
+     - -0.045 to -0.019
+     - -39.9 to 42.6
+   * - ss
+     - 0.548
+     - -1.78 to 1.51
+     - -0.012 to -0.003
+     - -41.2 to 43.8
+   * - ff
+     - 0.563
+     - -1.84 to 1.53
+     - -0.172 to -0.076
+     - -37.3 to 42.2
+
+On the schematic the same samples give a sigma of 0.64, 0.62 and 0.66 mV
+(-2.07 to 1.87 mV at ff). The raw-offset row stays in ``signoff/pending``
+at 1.84 mV. The chop square at the amplifier output falls from about
++-0.43 V to +-0.18 V at three sigma.
+
+The other figures of fafc362, with both buffers extracted, are these.
+cfia_tran at tt over 10 samples gives a gain of 99.24 to 101.20 and a
+residual offset of -5.91 to 3.21 uV (mean and three sigma). The noise at
+100 kHz is 39.2 nV/rtHz at tt, against 47.2 before, because of the larger
+input pairs and top sources. The stability bench at tt, ss and ff gives
+the input buffer at least 53.3 degrees and 11.0 dB (ff), the feedback
+buffer 108.4 degrees and 12.3 dB, and the CMFB 48.3 degrees at ff against
+54.3 on the schematic of 4aaa5f4, since its loop senses R2 through the now
+slower feedback buffer. The levels bench at tt (schematic) keeps the input devices 407 mV and the
+top sources 185 mV from triode. The held bench's operating point on the
+schematic keeps the mirror-side input devices 248 mV and the drive-side
+loads 170 mV from triode at ff, and the tails 124 mV and the top sources
+121 mV at ss. The input buffer's cell is now 164 um by 155 um, and the
+feedback buffer's 55 um by 108 um.
 
 Filter
 ------
@@ -368,6 +587,13 @@ Common-mode range at ss
     share would use up the trim's headroom at ff, where its gate tops out
     near 0.6 V. The fold current spreads 1 to 2.9 from ss to ff because the
     top sources less the buffer currents track the bias poorly.
+
+Raw offset above the specification
+    The held bench gives 1.84 mV at three sigma at ff with both buffers
+    extracted, against 1.5 mV. Three sizings are recorded under Raw offset
+    with the choppers held. Larger input pairs than 640 um2 slow the input
+    buffer further, and the amplifier's gain then spreads over the corners
+    by more than the gain row allows.
 
 Feedback buffer sinks at a large square
     The R2 ends carry the amplified raw offset as DC, so one end of a
@@ -767,8 +993,9 @@ Drawn cells' own benches with an ideal bias and load
     (three sigma -0.175% at ff, limit +-0.3%); the feedback buffer's error
     across R2 three sigma 45.4 mV at ss (limit +-75 mV), with R2's low end
     as low as 0.251, 0.198 and 0.304 V; the raw offset's sigma is 1.41 mV
-    at every corner, 4.33 mV at three sigma against 1.5 mV (pending row,
-    the raw-offset issue).
+    at every corner, 4.33 mV at three sigma against 1.5 mV. These are the
+    figures of 4aaa5f4. The resized buffers give those under Raw offset
+    with the choppers held.
 
 Held bench's operating point at ss
     The first held deck set nodesets on the amplifier only. At ss every

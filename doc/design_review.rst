@@ -197,3 +197,28 @@ corner that it names.
        amplifier with the filter's own input, and filter_ac drives the
        filter from the amplifier.
      - noise_density and every stability row at tt, ss and ff, filter_f3db
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The raw offset with the choppers held had a sigma of 1.41 mV at tt,
+       ss and ff, 4.33 mV at three sigma against 1.5 mV, which also made the
+       chop square at the amplifier output about +-0.43 V.
+     - Serious
+     - Sized from a sensitivity run per device: input pairs of 640 um2,
+       loads of 144 um2 under 1.41 um wide degeneration, top sources of
+       1224 um2, short feedback pairs of 2 um2, with both buffers
+       recompensated and redrawn. The row is still unmet at 1.84 mV (three
+       attempts recorded in the design notes).
+     - raw_offset over the 30 locked samples at tt, ss and ff (held bench),
+       pending
