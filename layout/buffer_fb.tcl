@@ -13,12 +13,9 @@ snap internal
 # moves both followers' offsets alike, and it cancels in their difference.
 # The rows above the Miller capacitors are placed from the top rail.
 set edge 27.6
-# The Miller capacitors are 16.5 um wide and 53.5 um tall, to fit between
-# the pbias trunk and the drive trunks.
-set capwide 16.5
-set captall 53.5
+set capside 15.65
 set capbottom 29.9
-set captop [expr {$capbottom + $captall}]
+set captop [expr {$capbottom + $capside}]
 set yrail [expr {$captop + 0.6}]
 set vssrails [list 0.25 19.1 28.5 $yrail]
 foreach y $vssrails {
@@ -153,7 +150,7 @@ foreach side {a b} sign {-1 1} {
     track $py $px [expr {25.0 * $sign}]
 }
 
-# Resistor bank, bars of L = 31.0 um (RZ) and 44.675 um (RCS)
+# Resistor bank, bars of L = 44.415 um (RZ) and 44.675 um (RCS)
 # Bottom to top: dummy, RCS4 to RCS1, RZA1, RZA2, RZB2, RZB1, dummy.
 # Each resistor is split into bars in series, which LVS merges back. Every
 # extra bar adds one contact resistance of about 0.6 kOhm in simulation.
@@ -162,10 +159,10 @@ set head 2.16
 set overlap 0.08
 set bars {D RCS4 RCS3 RCS2 RCS1 RZA1 RZA2 RZB2 RZB1 D}
 set length(D) 44.415
-set length(RZA1) 31.0
-set length(RZA2) 31.0
-set length(RZB1) 31.0
-set length(RZB2) 31.0
+set length(RZA1) 44.415
+set length(RZA2) 44.415
+set length(RZB1) 44.415
+set length(RZB2) 44.415
 set length(RCS1) 44.675
 set length(RCS2) 44.675
 set length(RCS3) 44.675
@@ -211,13 +208,13 @@ track $barY(4) -0.6 -23.2
 via -23.2 $barY(4)
 trunk -0.6 13.6 $barY(4)
 
-# Miller capacitors, top plate gatea on metal4
+# Miller capacitors, 15.65 um square, top plate gatea on metal4
 # The inner edges stay 1.5 um from the pbias trunk, because capm.11 asks
 # 1.34 um from the capacitor to unrelated metal3.
 set ymid [expr {($capbottom + $captop) / 2.0}]
 foreach side {a b} sign {-1 1} {
-    set x1 [expr {min(4.3 * $sign, (4.3 + $capwide) * $sign)}]
-    set x2 [expr {max(4.3 * $sign, (4.3 + $capwide) * $sign)}]
+    set x1 [expr {min(4.3 * $sign, (4.3 + $capside) * $sign)}]
+    set x2 [expr {max(4.3 * $sign, (4.3 + $capside) * $sign)}]
     rect metal3 [expr {$x1 - 0.14}] [expr {$capbottom - 0.14}] [expr {$x2 + 0.14}] [expr {$captop + 0.14}]
     rect mimcap $x1 $capbottom $x2 $captop
     rect mimcapcontact [expr {$x1 + 0.2}] [expr {$capbottom + 0.2}] [expr {$x2 - 0.2}] [expr {$captop - 0.2}]
@@ -231,10 +228,6 @@ foreach side {a b} sign {-1 1} {
     set xd [expr {23.8 * $sign}]
     set ir [expr {$side eq "a" ? 6 : 7}]
     set id [expr {$side eq "a" ? 5 : 8}]
-    set head [expr {$side eq "a" ? $headL($ir) : $headR($ir)}]
-    rect metal1 [expr {min($xz, $head)}] [expr {$barY($ir) - 0.125}] [expr {max($xz, $head)}] [expr {$barY($ir) + 0.125}]
-    set head [expr {$side eq "a" ? $headL($id) : $headR($id)}]
-    rect metal1 [expr {min($xd, $head)}] [expr {$barY($id) - 0.125}] [expr {max($xd, $head)}] [expr {$barY($id) + 0.125}]
     via $xz $barY($ir)
     via2 $xz $barY($ir)
     rect metal3 [expr {$xz - 0.2}] $barY($ir) [expr {$xz + 0.2}] 30.7
@@ -289,23 +282,22 @@ strap $sdriveb [expr {$ynt - 0.06}] $t1
 # Each pair's strips are mirror, tail and drive, its gates k and in. The
 # dummies tie to the tail.
 set yi [expr {$yrail + 6.9}]
-set wi 2.0
-set li 1.0
+set wi 0.5
 set yit [expr {$yi + $wi}]
-set ytap [expr {$yit + 1.2}]
+set ytap [expr {$yi + 1.7}]
 foreach side {a b} shift {0 12.2} {
     set xw [expr {-11.565 + $shift}]
-    rect nwell $xw [expr {$yi - 0.4}] [expr {$xw + 10.93}] [expr {$yit + 1.7}]
+    rect nwell $xw [expr {$yi - 0.4}] [expr {$xw + 10.93}] [expr {$yi + 2.2}]
     rail nsubdiff nsubdiffcont [expr {$xw + 0.25}] [expr {$xw + 10.68}] $ytap
     foreach xd [list [expr {$xw + 0.18}] [expr {$xw + 8.17}]] {
-        lassign [fingers pdiff pfetlvt pdiffc $xd $yi $wi $li 1] s g
+        lassign [fingers pdiff pfetlvt pdiffc $xd $yi $wi 2.0 1] s g
         foreach x $s {
             rect metal1 [expr {$x - 0.115}] [expr {$yi + 0.06}] [expr {$x + 0.115}] $ytap
         }
         gate [lindex $g 0] $yit 0 1
         rect metal1 [expr {[lindex $g 0] - 0.145}] [expr {$yit + 0.45}] [expr {[lindex $g 0] + 0.145}] $ytap
     }
-    lassign [fingers pdiff pfetlvt pdiffc [expr {$xw + 3.03}] $yi $wi $li 2] s g
+    lassign [fingers pdiff pfetlvt pdiffc [expr {$xw + 3.03}] $yi $wi 2.0 2] s g
     set pair($side) $s
     set ingate($side) $g
     lassign $s xm xt xd
@@ -329,7 +321,7 @@ track $t3 [lindex $sgateb 0] 25.0
 # A dummy, MFA (four fingers) and MB2, a dummy, the tails ABBA (A = MTA,
 # B = MTB), a dummy, MB3 and MFB (four fingers), a dummy. Drains go down,
 # sources and dummy gates up to vdd.
-set yp [expr {$yit + 5.1}]
+set yp [expr {$yrail + 12.5}]
 set wp 8.0
 set ypt [expr {$yp + $wp}]
 set ygate [expr {$ypt + 0.45}]

@@ -3,16 +3,16 @@
 # Device sizes, as in xschem/buffer_in.sch
 # The pairs are drawn in pair_rows rows per well, each row ABBA repeated, so
 # 2 pair_nf / pair_rows must be a multiple of four.
-set pair_w 160.0
-set pair_l 4.0
-set pair_nf 16
+set pair_w 80.0
+set pair_l 2.0
+set pair_nf 8
 set pair_rows 2
 set tail_w 48.0
 set tail_nf 6
 set diode_w 8.0
 set second_load_w 24.0
-set load_w 12.0
-set load_l 6.0
+set load_w 4.0
+set load_l 2.0
 set second_w 12.0
 set second_l 2.0
 set pass_w 20.0
@@ -20,10 +20,9 @@ set pass_l 1.0
 set sink_nf 10
 set bias_nf 2
 set long_l 8.0
-set load_r_l 290.7
-set load_r_bars 3
-set zero_r_l 48.0
-set miller 34.8
+set load_r_l 44.4
+set zero_r_l 26.0
+set miller 22.0
 
 # Shared drawing primitives
 source [file join [file dirname [info script]] primitives.tcl]
@@ -45,21 +44,6 @@ proc bar {x1 l y} {
         rect xpolycontact $h1 [expr {$y - 0.175}] $h2 [expr {$y + 0.175}]
         rect viali [expr {$h1 + 0.09}] [expr {$y - 0.095}] [expr {$h2 - 0.09}] [expr {$y + 0.095}]
         rect metal1 [expr {$h1 + 0.03}] [expr {$y - 0.125}] [expr {$h2 - 0.03}] [expr {$y + 0.125}]
-    }
-    return [list [expr {$x1 + $head / 2.0}] [expr {$xe + $head / 2.0}]]
-}
-
-# Resistor bar of half-width hw from a left end x1, centred on y
-proc wbar {x1 l y hw} {
-    set head 2.16
-    set body [expr {$l - 0.16}]
-    set xb [expr {$x1 + $head}]
-    set xe [expr {$xb + $body}]
-    rect ppolyres $xb [expr {$y - $hw}] $xe [expr {$y + $hw}]
-    foreach {h1 h2} [list $x1 $xb $xe [expr {$xe + $head}]] {
-        rect xpolycontact $h1 [expr {$y - $hw}] $h2 [expr {$y + $hw}]
-        rect viali [expr {$h1 + 0.09}] [expr {$y - $hw + 0.08}] [expr {$h2 - 0.09}] [expr {$y + $hw - 0.08}]
-        rect metal1 [expr {$h1 + 0.03}] [expr {$y - $hw + 0.05}] [expr {$h2 - 0.03}] [expr {$y + $hw - 0.05}]
     }
     return [list [expr {$x1 + $head / 2.0}] [expr {$xe + $head / 2.0}]]
 }
@@ -220,83 +204,56 @@ foreach side {a b} sign {-1 1} {
 }
 
 # Resistor bank
-# Bottom to top: a dummy pair, RZA1 beside RZB1, RZA2 beside RZB2, a wide
-# dummy, RLA1, RLA2, RLB1 and RLB2 of three 1.41 um bars each, a wide dummy.
-# The zero resistors are halved to fit beside each other and the loads'
-# resistors are split into bars in series, which LVS merges back. Every
-# extra bar adds a contact resistance in simulation.
+# Bottom to top: dummy, RZA1 beside RZB1, RZA2 beside RZB2, RLA1, RLA2,
+# RLB1, RLB2, dummy. The zero resistors are halved to fit beside each other,
+# which LVS merges back and which adds one contact resistance of about
+# 0.6 kOhm to each in simulation.
 set bank0 [expr {$rail2 + 1.1}]
-for {set k 0} {$k < 3} {incr k} {
+for {set k 0} {$k < 8} {incr k} {
     set bary($k) [expr {$bank0 + 0.83 * $k}]
 }
-set wide 0.705
-set ylow [expr {$bary(2) + 0.175 + 0.6 + $wide}]
-set rows [expr {4 * $load_r_bars + 2}]
-for {set k 0} {$k < $rows} {incr k} {
-    set wary($k) [expr {$ylow + 2.01 * $k}]
-}
-set rail3 [expr {$wary([expr {$rows - 1}]) + $wide + 0.925}]
+set rail3 [expr {$bary(7) + 1.1}]
 foreach y [list 0.25 $rail1 $rail2 $rail3] {
     rail psubdiff psubdiffcont [expr {-$edge}] $edge $y
 }
 foreach x [list [expr {-$edge + 0.15}] [expr {$edge - 0.15}]] {
     rect metal1 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] [expr {$rail3 + 0.25}]
 }
-
-# Zero resistors and their dummies, from the outer heads at +-38.7 um
+set xleft [expr {-$load_r_l / 2.0 + 0.08 - 2.16}]
+foreach k {0 7} {
+    lassign [bar $xleft $load_r_l $bary($k)] dl dr
+    set ry [expr {$k == 0 ? $rail2 : $rail3}]
+    foreach x [list $dl $dr] {
+        rect metal1 [expr {$x - 1.0}] [expr {min($ry, $bary($k))}] [expr {$x + 1.0}] [expr {max($ry, $bary($k))}]
+    }
+}
 set zlen [expr {$zero_r_l / 2.0}]
 set zspan [expr {$zlen - 0.16 + 2 * 2.16}]
-set zouter 38.7
-for {set k 0} {$k < 3} {incr k} {
-    lassign [bar [expr {-$zouter}] $zlen $bary($k)] zl($k) zr($k)
-    lassign [bar [expr {$zouter - $zspan}] $zlen $bary($k)] zbl($k) zbr($k)
-}
-foreach x [list $zl(0) $zr(0) $zbl(0) $zbr(0)] {
-    rect metal1 [expr {$x - 1.0}] $rail2 [expr {$x + 1.0}] $bary(0)
+foreach k {1 2} {
+    lassign [bar $xleft $zlen $bary($k)] zl($k) zr($k)
+    lassign [bar [expr {-$xleft - $zspan}] $zlen $bary($k)] zbl($k) zbr($k)
 }
 rect metal1 [expr {$zr(1) - 1.0}] [expr {$bary(1) - 0.125}] [expr {$zr(1) + 1.0}] [expr {$bary(2) + 0.125}]
 rect metal1 [expr {$zbl(1) - 1.0}] [expr {$bary(1) - 0.125}] [expr {$zbl(1) + 1.0}] [expr {$bary(2) + 0.125}]
-
-# Load resistors, each three bars in series
-# An a resistor takes its foot from the left head of its first bar and vss
-# from the right head of its last bar; a b resistor the other way about.
-set barlen [expr {$load_r_l / $load_r_bars}]
-set xleft [expr {-$barlen / 2.0 + 0.08 - 2.16}]
-for {set k 0} {$k < $rows} {incr k} {
-    lassign [wbar $xleft $barlen $wary($k) $wide] hl($k) hr($k)
+foreach k {3 4 5 6} {
+    lassign [bar $xleft $load_r_l $bary($k)] hl($k) hr($k)
 }
-foreach k [list 0 [expr {$rows - 1}]] {
-    rect metal1 [expr {-$edge + 0.15}] [expr {$wary($k) - 0.125}] $hl($k) [expr {$wary($k) + 0.125}]
-    rect metal1 $hr($k) [expr {$wary($k) - 0.125}] [expr {$edge - 0.15}] [expr {$wary($k) + 0.125}]
+foreach k {3 4} {
+    rect metal1 $hr($k) [expr {$bary($k) - 0.125}] [expr {$edge - 0.15}] [expr {$bary($k) + 0.125}]
 }
-foreach name {RLA1 RLA2 RLB1 RLB2} index {0 1 2 3} {
-    set first [expr {1 + $load_r_bars * $index}]
-    set last [expr {$first + $load_r_bars - 1}]
-    for {set k $first} {$k < $last} {incr k} {
-        set x [expr {($k - $first) % 2 ? $hl($k) : $hr($k)}]
-        rect metal1 [expr {$x - 1.0}] [expr {$wary($k) - 0.125}] [expr {$x + 1.0}] [expr {$wary([expr {$k + 1}]) + 0.125}]
-    }
-    set firstbar($name) $first
-    set lastbar($name) $last
-}
-foreach name {RLA1 RLA2} {
-    set k $lastbar($name)
-    rect metal1 $hr($k) [expr {$wary($k) - 0.125}] [expr {$edge - 0.15}] [expr {$wary($k) + 0.125}]
-}
-foreach name {RLB1 RLB2} {
-    set k $firstbar($name)
-    rect metal1 [expr {-$edge + 0.15}] [expr {$wary($k) - 0.125}] $hl($k) [expr {$wary($k) + 0.125}]
+foreach k {5 6} {
+    rect metal1 [expr {-$edge + 0.15}] [expr {$bary($k) - 0.125}] $hl($k) [expr {$bary($k) + 0.125}]
 }
 
 # Zero resistors to the bottom plates
 foreach sign {-1 1} {
-    set xz [expr {37.0 * $sign}]
+    set xz [expr {22.5 * $sign}]
     via $xz $bary(2)
     via2 $xz $bary(2)
     rect metal3 [expr {$xz - 0.2}] $mim1 [expr {$xz + 0.2}] $bary(2)
 }
 
-# Loads with their feet, L = 6 um in two fingers each, and the second stages
+# Loads with their feet, L = 2 um, and the second stages, rotated
 # The loads run LA1 LA2 LB1 LB2 with a dummy at each end, every load a
 # separate island because no two share a source.
 set foot1 [expr {$rail3 + 0.75}]
@@ -305,21 +262,18 @@ set yn [expr {$foot2 + 0.55}]
 set ynt [expr {$yn + $load_w}]
 set ymirror [expr {$ynt + 1.1}]
 set ydrive [expr {$ymirror + 0.7}]
-set island [width 2 $load_l]
-set loadx [list [expr {-0.835 - 2 * $island - 0.27}] [expr {-0.835 - $island}] 0.165 [expr {0.165 + $island + 0.27}]]
+set loadx {-6.265 -3.415 0.165 3.015}
 set loadnets {{foota1 mirrora} {foota2 drivea} {footb1 mirrorb} {footb2 driveb}}
 foreach x $loadx nets $loadnets {
-    lassign [fingers ndiff nfet ndiffc $x $yn $load_w $load_l 2] s g
-    lassign $s xs xd xs2
+    lassign [fingers ndiff nfet ndiffc $x $yn $load_w $load_l 1] s g
+    lassign $s xs xd
     lassign $nets foot drain
-    set footx($foot) [list $xs $xs2]
+    set footx($foot) $xs
     set drainx($drain) $xd
-    set loadgate($drain) $g
-    foreach xg $g {
-        gate $xg $ynt 0 1
-    }
+    set loadgate($drain) [lindex $g 0]
+    gate [lindex $g 0] $ynt 0 1
 }
-foreach xd [list [expr {[lindex $loadx 0] - 0.27 - [width 1 $load_l]}] [expr {[lindex $loadx 3] + $island + 0.27}]] {
+foreach xd [list [expr {[lindex $loadx 0] - 0.27 - [width 1 $load_l]}] [expr {[lindex $loadx 3] + [width 1 $load_l] + 0.27}]] {
     lassign [fingers ndiff nfet ndiffc $xd $yn $load_w $load_l 1] s g
     foreach x $s {
         rect metal1 [expr {$x - 0.115}] [expr {$rail3 - 0.2}] [expr {$x + 0.115}] [expr {$yn + 0.1}]
@@ -328,14 +282,10 @@ foreach xd [list [expr {[lindex $loadx 0] - 0.27 - [width 1 $load_l]}] [expr {[l
     rect metal1 [expr {[lindex $g 0] - 0.145}] [expr {$rail3 - 0.2}] [expr {[lindex $g 0] + 0.145}] [expr {$yn - 0.45}]
 }
 foreach foot {foota1 footb1} {
-    foreach x $footx($foot) {
-        strap $x [expr {$yn + 0.06}] $foot1
-    }
+    strap $footx($foot) [expr {$yn + 0.06}] $foot1
 }
 foreach foot {foota2 footb2} {
-    foreach x $footx($foot) {
-        strap $x [expr {$yn + 0.06}] $foot2
-    }
+    strap $footx($foot) [expr {$yn + 0.06}] $foot2
 }
 foreach drain {mirrora mirrorb} {
     strap $drainx($drain) [expr {$ynt - 0.06}] $ymirror
@@ -344,17 +294,13 @@ foreach drain {drivea driveb} {
     strap $drainx($drain) [expr {$ynt - 0.06}] $ydrive
 }
 foreach drain {mirrora drivea mirrorb driveb} {
-    foreach xg $loadgate($drain) {
-        strap $xg [expr {$ynt + 0.45}] $ymirror
-    }
+    strap $loadgate($drain) [expr {$ynt + 0.45}] $ymirror
 }
 
 # Second stages, rotated: vss strip, drive gate, gatea strip from the bottom
-# They sit outside the loads, from 35 um to 47 um on each side.
-set xstage 47.0
 foreach side {a b} sign {-1 1} {
-    set xin [expr {($xstage - $second_w) * $sign}]
-    set xout [expr {$xstage * $sign}]
+    set xin [expr {(23.0 - $second_w) * $sign}]
+    set xout [expr {23.0 * $sign}]
     set x1 [expr {min($xin, $xout)}]
     set x2 [expr {max($xin, $xout)}]
     set ys [expr {$yn + 0.145}]
@@ -367,38 +313,30 @@ foreach side {a b} sign {-1 1} {
     hstrip ndiffc $x1 $x2 $yd
     lassign [gate $xin $yg [expr {-$sign}] 0] gx gy
     strap $gx $gy $ydrive
-    set xv [expr {($xstage - 6.0) * $sign}]
+    set xv [expr {17.0 * $sign}]
     rect metal1 [expr {$xv - 0.115}] [expr {$rail3 - 0.2}] [expr {$xv + 0.115}] $ys
-    via [expr {($xstage - 0.5) * $sign}] $yd
-    track $yd [expr {($xstage - 0.5) * $sign}] [expr {$xgate * $sign}]
+    via [expr {22.5 * $sign}] $yd
+    track $yd [expr {22.5 * $sign}] [expr {$xgate * $sign}]
     set stagegate($side) $yd
 }
 
 # Resistor heads up to the loads and the drive tracks
-# The zero resistors' drive ends rise at +-38.2 um, the load resistors' feet
-# at +-50.0 um (RL1) and +-48.9 um (RL2), inside their heads.
 foreach side {a b} sign {-1 1} {
-    set xd [expr {38.2 * $sign}]
-    set x1 [expr {50.0 * $sign}]
-    set x2 [expr {48.9 * $sign}]
-    if {$side eq "a"} {
-        set k1 $firstbar(RLA1)
-        set k2 $firstbar(RLA2)
-    } else {
-        set k1 $lastbar(RLB1)
-        set k2 $lastbar(RLB2)
-    }
-    set xdrive($side) $xd
+    set xd [expr {23.9 * $sign}]
+    set x1 [expr {23.1 * $sign}]
+    set x2 [expr {22.3 * $sign}]
+    set k1 [expr {$side eq "a" ? 3 : 5}]
+    set k2 [expr {$side eq "a" ? 4 : 6}]
     via $xd $bary(1)
     trunk $xd $bary(1) $ydrive
-    via $x1 $wary($k1)
-    trunk $x1 $wary($k1) $foot1
-    via $x2 $wary($k2)
-    trunk $x2 $wary($k2) $foot2
-    track $foot1 $x1 [lindex $footx(foot${side}1) [expr {$side eq "a" ? 1 : 0}]]
-    track $foot2 $x2 [lindex $footx(foot${side}2) [expr {$side eq "a" ? 1 : 0}]]
-    track $ymirror $drainx(mirror$side) [lindex $loadgate(drive$side) end]
-    track $ymirror $drainx(mirror$side) [lindex $loadgate(drive$side) 0]
+    via $x1 $bary($k1)
+    trunk $x1 $bary($k1) $foot1
+    via $x2 $bary($k2)
+    trunk $x2 $bary($k2) $foot2
+    track $foot1 $x1 $footx(foot${side}1)
+    track $foot2 $x2 $footx(foot${side}2)
+    track $ydrive $xd $drainx(drive$side)
+    track $ymirror $drainx(mirror$side) $loadgate(drive$side)
 }
 
 # Input pairs, common-centroid in their own wells
@@ -478,7 +416,7 @@ foreach side {a b} sign {-1 1} {
     set inpin($side) [lindex $gates 1]
     set xs [concat $mirrorx($side) $drainx(mirror$side) $loadgate(mirror$side) $loadgate(drive$side)]
     track $ymirror [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    set xs [concat $drivex($side) $drainx(drive$side) $xdrive($side)]
+    set xs [concat $drivex($side) $drainx(drive$side) [expr {23.9 * $sign}]]
     track $ydrive [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 

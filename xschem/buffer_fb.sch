@@ -113,8 +113,8 @@ spiceprefix=X
 }
 T {2 uA tail, 2x the diode} 1450 132 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 220 0 0 {name=MIA1
-L=1
-W=2
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,10 +126,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2 um2 against raw offset, short so its gm follows the bias as the input buffer does} 1350 252 0 1 0.2 0.2 {}
+T {flipped gate under 6 fF, offset and noise divided by the gain} 1350 252 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 220 0 1 {name=MIA2
-L=1
-W=2
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2 um2 against raw offset, short so its gm follows the bias as the input buffer does} 1690 252 0 0 0.2 0.2 {}
+T {flipped gate under 6 fF, offset and noise divided by the gain} 1690 252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 380 0 1 {name=MLA1
 L=4
 W=2
@@ -203,13 +203,13 @@ spiceprefix=X
 }
 T {second stage at the load density, no systematic offset} 2190 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2020 300 2 0 {name=RZA
-L=62
+L=88.83
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {63 kOhm keeps the gain margin with the wider pair} 1950 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=CCA model=cap_mim_m3_1 W=16.5 L=53.5 MF=1 spiceprefix=X}
-T {1.76 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 2160 140 0 0 0.2 0.2 {}
+T {100 kOhm moves the Miller zero left} 1950 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 200 0 0 {name=CCA model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 2160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 240 0 0 {name=MPA
 L=2
 W=20
@@ -271,8 +271,8 @@ spiceprefix=X
 }
 T {2 uA tail, 2x the diode} 3650 132 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 220 0 0 {name=MIB1
-L=1
-W=2
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,10 +284,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2 um2 against raw offset, short so its gm follows the bias as the input buffer does} 3550 252 0 1 0.2 0.2 {}
+T {flipped gate under 6 fF, offset and noise divided by the gain} 3550 252 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3860 220 0 1 {name=MIB2
-L=1
-W=2
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,7 +299,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2 um2 against raw offset, short so its gm follows the bias as the input buffer does} 3890 252 0 0 0.2 0.2 {}
+T {flipped gate under 6 fF, offset and noise divided by the gain} 3890 252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 380 0 1 {name=MLB1
 L=4
 W=2
@@ -361,13 +361,13 @@ spiceprefix=X
 }
 T {second stage at the load density, no systematic offset} 4390 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4220 300 2 0 {name=RZB
-L=62
+L=88.83
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {63 kOhm keeps the gain margin with the wider pair} 4150 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 200 0 0 {name=CCB model=cap_mim_m3_1 W=16.5 L=53.5 MF=1 spiceprefix=X}
-T {1.76 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 4360 140 0 0 0.2 0.2 {}
+T {100 kOhm moves the Miller zero left} 4150 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 200 0 0 {name=CCB model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+T {0.49 pF Miller capacitance, slow enough that the chop-edge loss tracks the input buffer} 4360 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 240 0 0 {name=MPB
 L=2
 W=20

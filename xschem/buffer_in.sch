@@ -77,9 +77,9 @@ spiceprefix=X
 }
 T {6 uA tail, leaves the input pair 0.3 V above its loads} 910 132 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 220 0 0 {name=MIA1
-L=4
-W=160
-nf=16
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,11 +90,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {640 um2 against raw offset, weak inversion, bootstrapped by the tail} 850 252 0 1 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 850 252 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 220 0 1 {name=MIA2
-L=4
-W=160
-nf=16
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,11 +105,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {640 um2 against raw offset, weak inversion, bootstrapped by the tail} 1110 252 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 1110 252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 380 0 1 {name=MLA1
-L=6
-W=24
-nf=2
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,11 +120,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {144 um2 against raw offset, wide so the pair keeps its headroom at ff} 870 420 0 1 0.2 0.2 {}
+T {small load, its mirror pole far above the loop} 870 420 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 380 0 0 {name=MLA2
-L=6
-W=24
-nf=2
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,19 +135,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {144 um2 against raw offset, wide so the pair keeps its headroom at ff} 1095 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 480 0 1 {name=RLA1
-L=290.7
-model=res_high_po_1p41
+T {small load, its mirror pole far above the loop} 1095 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 480 0 1 {name=RLA1
+L=44.4
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {67 kOhm degeneration, 1.41 um wide against raw offset, pair 0.19 V from triode at ff} 850 520 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1060 480 0 0 {name=RLA2
-L=290.7
-model=res_high_po_1p41
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 850 520 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 480 0 0 {name=RLA2
+L=44.4
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {67 kOhm degeneration, 1.41 um wide against raw offset, pair 0.19 V from triode at ff} 1115 520 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 1115 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MFA
 L=2
 W=24
@@ -179,13 +179,13 @@ spiceprefix=X
 }
 T {second stage at the load density, no systematic offset} 1590 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1420 300 2 0 {name=RZA
-L=48
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {49 kOhm, Miller zero placed for the in-phase loop at ff} 1400 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=CCA model=cap_mim_m3_1 W=34.8 L=34.8 MF=1 spiceprefix=X}
-T {2.4 pF Miller capacitance, for the in-phase loop with the 640 um2 pairs} 1560 140 0 0 0.2 0.2 {}
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 1400 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=CCA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 1560 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 240 0 0 {name=MPA
 L=1
 W=20
@@ -232,9 +232,9 @@ spiceprefix=X
 }
 T {6 uA tail, leaves the input pair 0.3 V above its loads} 2910 132 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2880 220 0 0 {name=MIB1
-L=4
-W=160
-nf=16
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,11 +245,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {640 um2 against raw offset, weak inversion, bootstrapped by the tail} 2850 252 0 1 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 2850 252 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 220 0 1 {name=MIB2
-L=4
-W=160
-nf=16
+L=2
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,11 +260,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {640 um2 against raw offset, weak inversion, bootstrapped by the tail} 3110 252 0 0 0.2 0.2 {}
+T {160 um2 against raw offset, weak inversion, bootstrapped by the tail} 3110 252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 380 0 1 {name=MLB1
-L=6
-W=24
-nf=2
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,11 +275,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {144 um2 against raw offset, wide so the pair keeps its headroom at ff} 2870 420 0 1 0.2 0.2 {}
+T {small load, its mirror pole far above the loop} 2870 420 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 380 0 0 {name=MLB2
-L=6
-W=24
-nf=2
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,19 +290,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {144 um2 against raw offset, wide so the pair keeps its headroom at ff} 3095 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2900 480 0 1 {name=RLB1
-L=290.7
-model=res_high_po_1p41
+T {small load, its mirror pole far above the loop} 3095 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 480 0 1 {name=RLB1
+L=44.4
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {67 kOhm degeneration, 1.41 um wide against raw offset, pair 0.19 V from triode at ff} 2850 520 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3060 480 0 0 {name=RLB2
-L=290.7
-model=res_high_po_1p41
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 2850 520 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3060 480 0 0 {name=RLB2
+L=44.4
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {67 kOhm degeneration, 1.41 um wide against raw offset, pair 0.19 V from triode at ff} 3115 520 0 0 0.2 0.2 {}
+T {50 kOhm degeneration, 0.15 V drop keeps the pair saturated at ff} 3115 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MFB
 L=2
 W=24
@@ -334,13 +334,13 @@ spiceprefix=X
 }
 T {second stage at the load density, no systematic offset} 3590 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3420 300 2 0 {name=RZB
-L=48
+L=26
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {49 kOhm, Miller zero placed for the in-phase loop at ff} 3400 315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 200 0 0 {name=CCB model=cap_mim_m3_1 W=34.8 L=34.8 MF=1 spiceprefix=X}
-T {2.4 pF Miller capacitance, for the in-phase loop with the 640 um2 pairs} 3560 140 0 0 0.2 0.2 {}
+T {29 kOhm, Miller zero just past 1/gm of the second stage} 3400 315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 200 0 0 {name=CCB model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {0.97 pF Miller capacitance, sized for the in-phase loop of both halves} 3560 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3960 240 0 0 {name=MPB
 L=1
 W=20

@@ -65,8 +65,8 @@ spiceprefix=X
 }
 T {0.5 uA into the cascode diode} -60 885 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -720 100 0 0 {name=MB3
-L=12
-W=24
+L=4
+W=8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -78,7 +78,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {top diode, 0.18 V overdrive, as long as the top sources} -660 125 0 0 0.2 0.2 {}
+T {top diode, 0.18 V overdrive, 32 um2 so the top sources track the sinks} -660 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 250 0 0 {name=RCP
 L=538
 model=res_high_po_0p35
@@ -101,8 +101,8 @@ spiceprefix=X
 }
 T {cascode replica at 0.5 uA} -60 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 670 100 0 1 {name=MB5
-L=12
-W=6
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,8 +137,8 @@ spiceprefix=X
 mult=1}
 T {300 kOhm at 0.5 uA gives the sinks 0.15 V} 620 685 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 100 0 1 {name=MTP
-L=12
-W=102
+L=4
+W=34
 nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,7 +150,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {8.5 uA top source, strong inversion for low noise, 1224 um2 against raw offset} -1190 65 0 1 0.2 0.2 {}
+T {8.5 uA top source, strong inversion for low noise} -1190 65 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 360 0 1 {name=MCP
 L=2
 W=64
@@ -212,8 +212,8 @@ spiceprefix=X
 }
 T {1 uA common-mode controlled part, as large as the fixed part} -1310 1005 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 100 0 0 {name=MTN
-L=12
-W=102
+L=4
+W=34
 nf=17
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,7 +225,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {8.5 uA top source, strong inversion for low noise, 1224 um2 against raw offset} 1190 65 0 0 0.2 0.2 {}
+T {8.5 uA top source, strong inversion for low noise} 1190 65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 360 0 0 {name=MCN
 L=2
 W=64
