@@ -48,8 +48,7 @@ A hidden in-phase mode of the input buffer
     followers only when they move apart, so in phase their loop gain is about
     3.7 times higher. Probed on both halves at once, that mode had 32 to 44
     degrees and 3 to 5 dB of margin, which the one-sided probe hid. The pass
-    current is now 5 uA, the second stage 3 uA, Rz 29 kOhm and Cc 0.97 pF
-    (49 kOhm and 2.4 pF since the input pairs grew),
+    current is now 5 uA, the second stage 3 uA, Rz 29 kOhm and Cc 0.97 pF,
     and the stability bench probes each buffer in both modes and prints
     every loop's gain margin. Both modes keep at least 51.8 degrees and
     12.6 dB at tt, ss and ff.
@@ -89,8 +88,7 @@ Gain centre against the buffers' settling
     corner (100.24, 101.22 and 102.61), 15 uA starved the fold's cascodes at
     ss (96.6), and a faster first stage left the in-phase loop with 8.7 dB
     of gain margin at ff. buffer_fb is now slowed instead, so that its loss
-    tracks buffer_in's: 0.49 pF Miller capacitors (1.77 pF since the input
-    pairs grew) and a 4 uA second stage
+    tracks buffer_in's: 0.49 pF Miller capacitors and a 4 uA second stage
     (MFA and MFB W = 32 um, MDA and MDB W = 8 um, each in four fingers),
     which leaves a spread of 1.09% against 2.36% without mismatch. The R2
     units are 87.26 um long (design ratio 98.2). cfia_tran on the extracted
@@ -320,8 +318,8 @@ for the first two.
        102/12 with their diode 24/12
      - Gain 99.24, 100.07 and 101.16 at ss, tt and ff without mismatch.
        Raw offset 1.64 mV at three sigma from the table, 1.57 mV from 200
-       samples; the locked 30 samples give the figures below. Kept, the row
-       still unmet
+       samples; the locked 30 samples give the figures below. Drawn and
+       run in CI, then taken back (see below)
 
 Output sinks at 16/8 and R1-end sinks at 20/16 were tried as well. The
 output sinks' controlled half then loaded the CMFB's gate node fourfold and
@@ -373,8 +371,22 @@ slower feedback buffer. The levels bench at tt (schematic) keeps the input devic
 top sources 185 mV from triode. The held bench's operating point on the
 schematic keeps the mirror-side input devices 248 mV and the drive-side
 loads 170 mV from triode at ff, and the tails 124 mV and the top sources
-121 mV at ss. The input buffer's cell is now 164 um by 155 um, and the
+121 mV at ss. The input buffer's cell was 164 um by 155 um, and the
 feedback buffer's 55 um by 108 um.
+
+The clean-clone CI run of 09432b2, with these sizes drawn and extracted,
+failed two rows that the runs above did not cover. The amplifier's gain
+over cfia_tran's 10 samples read 97.31 to 101.62 at ss and 100.58 to 102.03
+at ff (mean and three sigma, limit 98 to 102), since the larger input gates
+add switched capacitance at the chopped nodes (review finding 3) and its
+share moves with the corner. The planted feedback-phase fault drove the
+model bench's transistor gain to -123 at ss, which that bench refuses as
+not positive, so the fault check saw an error and not a failing row. The
+sizes were taken back in af19845, so the design stands at those of
+4aaa5f4, with the raw offset at 4.33 mV and its row in
+``signoff/pending``. Three sizings are recorded above; a fourth needs the
+gain's corner spread held (for example smaller input gates with more load
+degeneration, whose share the table gives) before the pairs grow again.
 
 Filter
 ------

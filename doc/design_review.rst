@@ -215,10 +215,11 @@ Review of the drawn core
        ss and ff, 4.33 mV at three sigma against 1.5 mV, which also made the
        chop square at the amplifier output about +-0.43 V.
      - Serious
-     - Sized from a sensitivity run per device: input pairs of 640 um2,
-       loads of 144 um2 under 1.41 um wide degeneration, top sources of
-       1224 um2, short feedback pairs of 2 um2, with both buffers
-       recompensated and redrawn. The row is still unmet at 1.84 mV (three
-       attempts recorded in the design notes).
+     - Open. A sensitivity run per device gave each group's share. The
+       third sizing (input pairs of 640 um2, loads of 144 um2 under
+       1.41 um wide degeneration, top sources of 1224 um2, short feedback
+       pairs) reached 1.84 mV but moved the gain at ss to 97.31 at three
+       sigma in CI, so it was taken back (three attempts recorded in the
+       design notes).
      - raw_offset over the 30 locked samples at tt, ss and ff (held bench),
        pending

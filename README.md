@@ -55,11 +55,7 @@ SIGNOFF PASS, with all 40 rows and all three planted circuit and logic faults
 passed, and each drawn cell's own configuration ended in SIGNOFF PASS too.
 The commits after 7c918b2 redraw the cmfb and dda schematics with wires
 (their netlists compare equal), count the fault reruns once in the time
-report, and update the documents. Later commits resize both buffers and
-the fold's top sources against the raw offset and redraw the buffers. The
-table was not rerun for them; the raw offset, noise, gain, residual offset
-and loop margins that they give are in the design notes (Raw offset with
-the choppers held). Rows over a mismatch run give the mean
+report, and update the documents. Rows over a mismatch run give the mean
 plus or minus three sigma, or the worst sample where every sample must hold.
 Rows marked "extracted" depend on the drawn cells. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same table as a user guide.
