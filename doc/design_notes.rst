@@ -1022,6 +1022,16 @@ Transfer records started at the chopped level
     preset taken from the chopped run's common mode as well, once the raw
     offset is within its row, is the next attempt.
 
+Stability bench's operating points
+    The stability bench runs 24 AC analyses, and ngspice finds a new
+    operating point for each. At ss each took 2,671 Newton iterations of
+    gmin stepping, about 8 s, so a run took 232 s of CPU. Nodesets on every
+    node from one solution brought the operating point in 16 iterations.
+    Nodesets on the clock generator, the amplifier's named nets and the
+    filter's did not, and a search over subsets needed the extracted input
+    buffer's inner nets, whose names the extraction makes up, so no nodeset
+    was committed.
+
 Drawn cells' own benches with an ideal bias and load
     buffer_in_follow and buffer_fb_follow, the rows of the drawn cells' own
     configurations, feed the buffer from an ideal 1 uA source, load it with
