@@ -67,9 +67,9 @@ reference chapter, in translation.
      - 1 kHz (section "Filter design")
      - 2 kHz, for a fast wake-up. The output must settle to 1% within 1 ms
        of power-down release. A second-order Butterworth step settles to 1%
-       in about 1.1 periods of its cutoff, 0.73 ms at the slowest corner's
-       1.53 kHz by calculation, so a 1 kHz filter would need about 1.1 ms
-       alone.
+       in about 1.1 periods of its cutoff, 0.77 ms by calculation at
+       1.45 kHz, the lowest cutoff of the project's runs (ss, 85 C,
+       1.62 V), so a 1 kHz filter would need about 1.1 ms alone.
 
 The gain is 100, set by the ratio of R2 to R1 in one common-centroid array of
 twenty res_high_po units, where the reference characterises a gain
@@ -114,8 +114,10 @@ Blocks
        Transmission gates hold both capacitors at vref while hold is high.
    * - bias
      - Beta multiplier of the triode devices' type, with start-up and
-       power-down. The triode voltage is a res_high_po drop of its current,
-       so the cutoff tracks R and C.
+       power-down. The triode voltage is the drop of its current across a
+       p+ poly resistor in the filter, so the cutoff tracks R and C. The p+
+       poly's temperature coefficient, higher than that of the core's
+       res_high_po, takes back part of the cutoff's fall with temperature.
    * - clkgen
      - sky130_fd_sc_hd cells that divide clk by two into phi and phib and
        stop them while pd is high.
@@ -199,8 +201,8 @@ Operating conditions
      - at most 5 pF, no DC current
      - unloaded and 5 pF
 
-The kit's res_high_po and cap_mim_m3_1 are at their high values at ss and
-at their low values at ff.
+The kit's resistors and cap_mim_m3_1 are at their high values at ss and at
+their low values at ff.
 
 Operation
 ---------

@@ -638,6 +638,78 @@ Source rail in dropout at 1.62 V
     in triode. A wider MPA and MPB in the holding amplifier, to raise their
     outputs, is the next attempt.
 
+Cutoff outside the window at the temperature ends
+    The sign-off corners pair ss with -40 C and ff with 85 C, where the
+    cutoff's fall with temperature pulls each back toward the centre. Run
+    at both temperature ends and both supply ends (filter_ac, row
+    filter_f3db_temperature_ends), the design of 0a612be, with RC of
+    res_high_po, gave 1346.4 Hz at ss, 85 C and 1.62 V and 2774.3 Hz at
+    ff, -40 C and 1.98 V. Four factors make up the spread, each from
+    filter_ac on 0a612be with out unloaded and the rest held.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 50 30 20
+
+       * - Factor
+         - Cutoff
+         - Ratio
+       * - Passives at tt transistors, 27 C, 1.8 V, res and cap high
+           against low
+         - 1536.4 to 2411.2 Hz
+         - 1.569
+       * - Transistors at nominal passives, 27 C, 1.8 V, ss against ff
+         - 1749.5 to 1993.4 Hz
+         - 1.139
+       * - Temperature at tt, 1.8 V, 85 C against -40 C
+         - 1804.9 to 2016.1 Hz
+         - 1.117
+       * - Supply at ss and ff, 1.62 V against 1.98 V
+         - 2.5% to 4.9% higher at 1.98 V
+         - 1.025 to 1.049
+
+    The window allows 1.667 in all, so the passives leave about 6% for the
+    other three, which now take about 30%. Much of the transistor factor
+    is the triode pairs' gm per volt of VC, which falls 6.0% at ss and
+    rises 1.4% at ff against tt, while the core's current, and with it VC,
+    falls 2.1% at ss where an ideal mirror would raise it. The temperature
+    factor is res_high_po's own coefficient, which the cutoff follows as
+    1/R, and about 4% more from the triode pairs.
+
+    Four changes were tried on 0a612be, each run at tt, ss and ff.
+
+    1. Low-threshold cascodes (nfet_01v8_lvt, W = 8 um, L = 1 um) over MN1,
+       MN2 and MN3 of the bias core, gated from MN2's diode. The transistor
+       factor fell from 1.139 to 1.125 and the fall with temperature at tt
+       from 10.5% to 9.0% (1921.9 Hz to 1749.0 Hz). Not taken, because the
+       spread stays far outside the window and every bias current of the
+       amplifier moves.
+    2. The core and its output mirrors built from the triode devices' bin
+       (L = 20 um with six fingers of 1 um in MP1 and each mirror, 24 in
+       MP2), with R1 at 106.4 um a unit to keep the current, and the
+       cascodes of change 1. The transistor factor rose to 1.214 (1722.5 Hz
+       to 2091.3 Hz). Not taken.
+    3. RC of p+ diffusion (res_generic_pd, 1.26 per mille/C). No corner
+       reached an operating point: ngspice disabled the resistor's junction
+       models for too small an IKR, and gmin and source stepping failed.
+       Not taken.
+    4. RC of p+ poly (res_generic_po, 0.89 per mille/C), taken at
+       W = 1 um. At tt and 1.62 V it gave 1951.5 Hz at -40 C and 1833.6 Hz
+       at 85 C, a fall of 6.0%, and its length of 2295 um centres the row's
+       sixteen values between 1445.1 Hz (ss, 85 C, 1.62 V) and 2594.0 Hz
+       (ff, -40 C, 1.98 V), with six outside. The sign-off corners give
+       1546.2 Hz at ss and 2422.8 Hz at ff. Narrower p+ poly reads better
+       in the kit: at W = 2, 1, 0.5 and 0.33 um the row's highest value over
+       its lowest was 1.832, 1.793, 1.710 and 1.618. That gain comes from the
+       kit's poly-CD term, which makes res_generic_po narrower at ss while
+       the same term lengthens the gates and widens res_high_po, so a
+       window reached at 0.33 um would rest on the sign of that term, and
+       1 um was kept.
+
+    The row stays open. The core's supply dependence (change 1 removes
+    about 2.5% of it), the transistor factor and the rest of the fall with
+    temperature must together lose about 7.5% before it can be met.
+
 One-sided gains still settling at 300 us
     The transfer bench's three runs each start from an operating point with
     the choppers held, whose gain differs from the chopped one, and the

@@ -223,3 +223,10 @@ Review of the drawn core
        design notes).
      - raw_offset over the 30 locked samples at tt, ss and ff (held bench),
        pending
+   * - 21
+     - The cutoff read 1346 Hz at ss, 85 C and 2774 Hz at ff, -40 C, where
+       no sign-off corner ran.
+     - Serious
+     - Open. RC is p+ poly, which gives 1445 Hz to 2594 Hz (four attempts in
+       the design notes).
+     - filter_f3db_temperature_ends (filter_ac), pending

@@ -33,7 +33,11 @@ xrr rx vref vtr vtr sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58
 xrs vtr rx vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak pass, keeps rx low so the replica stays saturated
 xcr vtr vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF rail decoupling
 xcc rx vtr sky130_fd_pr__cap_mim_m3_1 W=17.32 L=17.32 $ 0.6 pF Miller, splits the rx and vtr poles
-xrc vcref vtr vss sky130_fd_pr__res_high_po_0p35 L=118.4 $ VC = I RC, centres the cutoff between ss at 1.62 V and ff at 1.98 V
+* RC is p+ poly, whose 0.89 per mille/C against R1's 0.51 takes back about
+* 40% of the cutoff's fall with temperature.
+xrc vcref vtr sky130_fd_pr__res_generic_po W=1 L=2295 $ VC = I RC, centres the cutoff between ss at 85 C and ff at -40 C
+cwrca vcref vss 0.2p $ poly over field, half of 0.4 pF
+cwrcb vtr vss 0.2p $ poly over field, half of 0.4 pF
 
 * integrator and follower
 * The second pair of the integrator is gated off, which halves the current

@@ -50,13 +50,13 @@ L=98
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {R1 = 2 RC, sets 1 uA} 260 85 0 0 0.2 0.2 {}
+T {R1, 182 kOhm in two, sets 1 uA} 260 85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 170 0 1 {name=R1B
 L=98
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-T {R1 = 2 RC, sets 1 uA} 260 175 0 0 0.2 0.2 {}
+T {R1, 182 kOhm in two, sets 1 uA} 260 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 560 0 1 {name=MN1
 L=8
 W=4
@@ -101,7 +101,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {copies the core current, the VC reference current that the filter's RC draws} 540 850 0 0 0.2 0.2 {}
+T {copies the core current, which the filter's p+ poly RC turns into VC} 540 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 150 0 0 {name=MO1
 L=10
 W=3
