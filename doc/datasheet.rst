@@ -227,8 +227,8 @@ Results
 -------
 
 The figures in this table are those of one whole run of the project's CI
-in a clean clone of commit 7c918b2, whose sign-off of the channel ended in
-SIGNOFF PASS. They are the typical corner's (tt, 1.8 V, 27 C) unless the row
+in a clean clone of commit 2f5e6f9, whose sign-off of the channel ended in
+SIGNOFF OPEN with two rows not met. They are the typical corner's (tt, 1.8 V, 27 C) unless the row
 says otherwise. The source column
 says whether a figure comes from the model, from the schematic (transistor
 level, with junction areas and estimated wire loads) or from the extracted
@@ -252,127 +252,152 @@ worst sample where every sample must hold.
      - at most 60 nV/rtHz
      - 47.1 nV/rtHz, met at every corner
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Residual input offset, 10 samples
      - within +-10 uV
-     - -5.70 to 2.51 uV (-7.29 to 4.72 uV at ss)
+     - -5.66 to 2.48 uV (-7.24 to 4.68 uV at ss)
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Residual input offset (stretch)
      - within +-3 uV
-     - -5.70 to 2.51 uV, not met
+     - -5.66 to 2.48 uV, not met
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Amplifier gain from +-1 mV, 10 samples
      - 98 to 102
-     - 99.54 to 100.74 (98.77 to 101.26 over all corners)
+     - 99.96 to 101.16 (99.38 to 101.50 over all corners)
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
+   * - Raw offset with the choppers held, 30 samples
+     - within +-1.5 mV
+     - -4.14 to 4.30 mV (4.33 mV at ss), not met
+     - extracted layout
+     - CI, 2f5e6f9
+   * - Input buffer's gain error and feedback buffer's error across R2
+       inside the amplifier, 30 samples
+     - within +-0.3%, within +-75 mV
+     - -0.06 to -0.02% and -36.7 to 41.1 mV (-0.18% at ff, 45.4 mV at
+       ss)
+     - extracted layout
+     - CI, 2f5e6f9
    * - Gain drift, -40 C to 85 C (stretch)
      - at most 50 ppm/C
      - 52.6 ppm/C at tt, 53.5 at ss, 60.6 at ff, not met
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Filter -3 dB frequency, out unloaded and 5 pF
      - 1500 Hz to 2500 Hz
-     - 1901 to 1905 Hz (1507.5 Hz at ss, 2480 Hz at ff)
+     - 1878 to 1882 Hz (1546.2 Hz at ss, 2422.8 Hz at ff)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Filter -3 dB frequency at ss, -40 C, 1.98 V
      - 1500 Hz to 2500 Hz
-     - 1562 Hz
+     - 1602 Hz
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
+   * - Filter -3 dB frequency at ss and ff, -40 C and 85 C, 1.62 V and
+       1.98 V
+     - 1500 Hz to 2500 Hz
+     - 1445.1 Hz (ss, 85 C, 1.62 V) to 2594.0 Hz (ff, -40 C, 1.98 V), not
+       met at ss, 85 C (1445.1 and 1482.3 Hz) and at ff, -40 C (2495.1 and
+       2594.0 Hz)
+     - schematic
+     - CI, 2f5e6f9
    * - Chop ripple at out, worst of 8 samples
      - at most 1 mV p-p
-     - 0.0070 mV p-p (0.0157 mV p-p at ff)
+     - 0.0071 mV p-p (0.0149 mV p-p at ff)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Offset at out, 8 samples, read at 500 us
      - within +-25 mV
-     - -8.53 to 11.92 mV (-9.57 to 13.31 mV at ss)
+     - -5.25 to 7.56 mV (-7.23 to 9.07 mV at ss)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Wake-up from pd release with 1 mV, to 1%
      - at most 1000 us
-     - 699.9 us (793.5 us at ss)
+     - 707.4 us (771.3 us at ss)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Supply current
      - at most 200 uA at tt
      - 77.5 uA
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Power-down current at 85 C, ff
      - at most 1 uA
-     - 0.17 uA
+     - 0.175 uA
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Channel gain after ready
      - 96 to 104
-     - 99.85 (100.26 at ss, 100.75 at ff)
+     - 99.83 (100.02 at ss, 100.72 at ff)
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - One-sided channel gains to +1 mV and to -1 mV
      - 96 to 104, within 1% of each other
-     - 100.16 and 100.12, 0.05% apart (0.13% at ss)
+     - 100.15 and 100.10, 0.04% apart (0.14% at ss)
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Phase margin of every loop
      - at least 45 degrees
      - 51.5 degrees least, buffer_in at ff
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Gain margin of every loop
      - at least 10 dB
      - 11.7 dB least, buffer_in at ff
      - extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Bias start-up from pd release
      - at most 50 us
-     - 0.27 us
+     - 0.27 us (0.41 us at ss)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Chop phase edges lost over a supply ramp and two pd releases
      - 0
      - 0
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Chop phase duty error, clk at 45% and 55%
      - at most 0.1 ns
      - 0.01 ns (0.05 ns at ss)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Skew between phi and phib, clk at 45% and 55%
      - at most 0.1 ns
      - 0.01 ns (0.03 ns at ss)
      - schematic
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Model gain against the transistors
      - at most 1%
      - 0.17% at tt (0.56% at ss, 0.09% at ff)
      - model, against the extracted layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Model gain from block runs
      - 98 to 102
      - 100.65 (100.24 at ss, 100.94 at ff)
      - model
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Sequencer bench failures and reset unknowns
      - 0
      - 0 and 0
      - RTL and synthesised netlist in Icarus
-     - CI, 7c918b2
+     - CI, 2f5e6f9
    * - Sequencer routing violations, setup and hold slack (slow and fast
        corners, 5% derate)
      - 0, at least 0 ns
      - 0, 999.4 ns, 0.104 ns
      - routed layout
-     - CI, 7c918b2
+     - CI, 2f5e6f9
 
-Every row of the specification was met at tt, ss and ff in that run, and
-the four planted faults were caught. The two stretch rows are printed and
-not met. The project's own open cases stand in its pending list.
+Every row of the locked limits was met at tt, ss and ff in that run, and
+the four planted faults were caught. Two rows that the specification also
+asks for were not met: the raw offset, and the cutoff at ss with 85 C and
+at ff with -40 C, which no sign-off corner runs. The cutoff follows the
+kit's resistor and capacitor corners, which alone span a factor of 1.57 at
+one temperature and supply against the window's 1.667. The two stretch
+rows are printed and not met. The project's own open cases stand in its
+pending list.
 
 The gain drift bench runs the amplifier of the cfia_tran bench at the
 corner's process and supply, once at -40 C and once at 85 C for each
@@ -394,8 +419,9 @@ Plots
    :width: 600px
 
    Filter response (out - vref)/(outp - outn) with out unloaded and with
-   5 pF. Run of the filter_ac bench at tt on 3b2495a, schematic filter
-   driven by the amplifier with its drawn cells extracted, drawn by
+   5 pF. Run of the filter_ac bench at tt in the CI run of 2f5e6f9,
+   schematic filter driven by the amplifier with its drawn cells
+   extracted, drawn by
    ``scripts/plot_filter.py`` from the bench's ``filter_ac_unloaded.txt``
    and ``filter_ac_5p.txt``.
 
@@ -417,7 +443,7 @@ Plots
    falls at 20 us, the filter is held at vref for eight chop cycles, then
    follows +1 mV x 100 and, from 1.3 ms, -1 mV x 100. Drawn by
    ``scripts/plot_function.py`` from the ``function.txt`` of the CI run of
-   7c918b2, with the drawn cells extracted.
+   2f5e6f9, with the drawn cells extracted.
 
 The four drawn cells are placed common-centroid with dummies. Each picture
 is drawn by ``make pictures`` from the GDS that the cell's Magic script

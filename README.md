@@ -49,34 +49,37 @@ The four drawn cells (chopper, buffer_in, buffer_fb and the R1/R2 array) are
 simulated from their Magic layouts, extracted with capacitance, and every
 other block from its schematic (transistor level, with junction areas and
 estimated wire loads). The figures come from one whole run of `.ci/run` in a
-clean clone of commit 7c918b2 with an empty HOME, at the typical corner (tt,
-1.8 V, 27 °C) unless the row says otherwise. The channel's sign-off ended in
-SIGNOFF PASS, with all 40 rows and all three planted circuit and logic faults
-passed, and each drawn cell's own configuration ended in SIGNOFF PASS too.
-The commits after 7c918b2 redraw the cmfb and dda schematics with wires
-(their netlists compare equal), count the fault reruns once in the time
-report, and update the documents. Rows over a mismatch run give the mean
-plus or minus three sigma, or the worst sample where every sample must hold.
-Rows marked "extracted" depend on the drawn cells. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives the same table as a user guide.
+clean clone of commit 2f5e6f9 with an empty HOME, at the typical corner (tt,
+1.8 V, 27 °C) unless the row says otherwise. That run exited 0. The
+channel's sign-off ended in SIGNOFF OPEN: 42 of its 44 rows passed, the two
+that did not (the raw offset and the cutoff at the temperature ends) are on
+the pending list, and all three planted circuit and logic faults were
+caught. Each drawn cell's own configuration ended in SIGNOFF PASS. Rows over
+a mismatch run give the mean plus or minus three sigma, or the worst sample
+where every sample must hold. Rows marked "extracted" depend on the drawn
+cells. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same
+table as a user guide.
 
 | Row | Limit | Figure at tt | Bench | Status |
 |---|---|---|---|---|
 | Input-referred noise at 100 kHz, choppers held (.noise estimate) | at most 60 nV/√Hz | 47.1 nV/√Hz (extracted) | noise | met at every corner |
-| Residual input offset, 10 samples | within ±10 µV | -5.70 to 2.51 µV (extracted) | cfia_tran | met at every corner (-7.29 to 4.72 µV at ss) |
-| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.54 to 100.74 (extracted) | cfia_tran | met at every corner (98.77 to 101.26 over all three) |
-| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1901 to 1905 Hz | filter_ac | met at every corner (1507.5 Hz at ss, 2480 Hz at ff) |
-| Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1562 Hz (ss, 1.98 V) | filter_ac | met |
-| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.0070 mV p-p | chain_tran | met at every corner (0.0157 mV at ff) |
-| Offset at out, 8 samples, read at 500 µs | within ±25 mV | -8.53 to 11.92 mV | chain_tran | met at every corner (-9.57 to 13.31 mV at ss) |
-| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 699.9 µs | function | met at every corner (793.5 µs at ss) |
+| Residual input offset, 10 samples | within ±10 µV | -5.66 to 2.48 µV (extracted) | cfia_tran | met at every corner (-7.24 to 4.68 µV at ss) |
+| Amplifier gain from ±1 mV, 10 samples | 98 to 102 | 99.96 to 101.16 (extracted) | cfia_tran | met at every corner (99.38 to 101.50 over all three) |
+| Raw offset with the choppers held, 30 samples (project row) | within ±1.5 mV | -4.14 to 4.30 mV (extracted) | held | not met (4.33 mV at ss), pending |
+| Input buffer's gain error and feedback buffer's error in the whole amplifier, 30 samples (project rows) | within ±0.3%, within ±75 mV | -0.06 to -0.02%, -36.7 to 41.1 mV (extracted) | held | met at every corner (-0.18% at ff, 45.4 mV at ss) |
+| Filter -3 dB frequency, out unloaded and 5 pF | 1500 Hz to 2500 Hz | 1878 to 1882 Hz | filter_ac | met at tt, ss and ff (1546.2 Hz at ss, 2422.8 Hz at ff) |
+| Filter -3 dB frequency at ss, -40 °C, 1.98 V (project row) | 1500 Hz to 2500 Hz | 1602 Hz (ss, 1.98 V) | filter_ac | met |
+| Filter -3 dB frequency at ss and ff, -40 °C and 85 °C, 1.62 V and 1.98 V (project row) | 1500 Hz to 2500 Hz | 1445.1 Hz (ss, 85 °C, 1.62 V) to 2594.0 Hz (ff, -40 °C, 1.98 V) | filter_ac | not met at ss, 85 °C (1445.1 and 1482.3 Hz) and at ff, -40 °C (2495.1 and 2594.0 Hz), pending |
+| Chop ripple at out, worst of 8 samples | at most 1 mV p-p | 0.0071 mV p-p | chain_tran | met at every corner (0.0149 mV at ff) |
+| Offset at out, 8 samples, read at 500 µs | within ±25 mV | -5.25 to 7.56 mV | chain_tran | met at every corner (-7.23 to 9.07 mV at ss) |
+| Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 707.4 µs | function | met at every corner (771.3 µs at ss) |
 | Supply current | at most 200 µA at tt | 77.5 µA | function | met |
-| Power-down current at 85 °C, ff | at most 1 µA | 0.17 µA (ff) | powerdown | met |
-| Channel gain after ready, every corner | 96 to 104 | 99.85 (extracted) | function | met at every corner (100.26 at ss, 100.75 at ff) |
-| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.16 and 100.12, 0.05% apart (extracted) | transfer | met at every corner (0.13% at ss) |
+| Power-down current at 85 °C, ff | at most 1 µA | 0.175 µA (ff) | powerdown | met |
+| Channel gain after ready, every corner | 96 to 104 | 99.83 (extracted) | function | met at every corner (100.02 at ss, 100.72 at ff) |
+| One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.15 and 100.10, 0.04% apart (extracted) | transfer | met at every corner (0.14% at ss) |
 | Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff | stability | met at every corner |
 | Gain margin of every loop (project rows) | at least 10 dB | 11.7 dB least, buffer_in at ff | stability | met at every corner |
-| Bias start-up from pd release | at most 50 µs | 0.27 µs | startup | met at every corner |
+| Bias start-up from pd release | at most 50 µs | 0.27 µs | startup | met at every corner (0.41 µs at ss) |
 | Chop phase edges lost over a supply ramp and two pd releases (project row) | 0 | 0 | clock | met at every corner |
 | Chop phase duty error, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.05 ns at ss) |
 | Skew between phi and phib, clk at 45% and 55% (project row) | at most 0.1 ns | 0.01 ns | clock | met at every corner (0.03 ns at ss) |
@@ -85,14 +88,21 @@ Rows marked "extracted" depend on the drawn cells. The datasheet,
 | Sequencer bench failures, reset unknowns | 0 | 0 and 0 (RTL and synthesised netlist) | logic | met |
 | Sequencer routing violations, setup and hold slack, slow and fast corners, 5% derate | 0, at least 0 ns | 0, 999.4 ns, 0.104 ns (routed layout) | flow | met |
 | Gain drift, -40 °C to 85 °C (stretch) | at most 50 ppm/°C | 52.6 ppm/°C (extracted) | drift | not met (53.5 at ss, 60.6 at ff) |
-| Residual input offset (stretch) | within ±3 µV | -5.70 to 2.51 µV (extracted) | cfia_tran | not met |
+| Residual input offset (stretch) | within ±3 µV | -5.66 to 2.48 µV (extracted) | cfia_tran | not met |
+
+The cutoff follows the kit's resistor and capacitor corners, which alone
+span a factor of 1.57 at one temperature and supply against the window's
+1.667. It meets the window at the three sign-off corners, and it does not
+at ss with 85 °C, where it falls to 1445.1 Hz, or at ff with -40 °C, where
+it reaches 2594.0 Hz.
 
 Per-corner values are left in `build/signoff/shrewchop/spec/values.csv`.
 The project's own rows were added where a first cut passed the
 specification's rows while failing in a way that they could not see: the
 chop phases' duty and skew, the edge count, the one-sided gains, every
-loop's gain margin, the slow cutoff at the top of the supply range and the
-model's own gain. Each drawn cell also has its own configuration
+loop's gain margin, the raw offset and the buffers inside the whole
+amplifier, the cutoff at the supply and temperature ends and the model's
+own gain. Each drawn cell also has its own configuration
 (`signoff/chopper.toml`, `buffer_in.toml`, `buffer_fb.toml`, `rarray.toml`)
 with one row on that cell alone, and passes DRC and LVS there. Four planted
 faults are applied to copies of the project by the sign-off's fault check
@@ -113,34 +123,41 @@ from 1.3 ms, -1 mV × 100. It is drawn by `scripts/plot_function.py` from the
 
 `signoff run signoff/shrewchop.toml` runs every bench at tt, ss
 (1.62 V, -40 °C) and ff (1.98 V, 85 °C). Its last line is the verdict, and
-only SIGNOFF PASS is signed off. The channel's configuration passes, and the
-project's own open items (the CI time against its aim, and circuit cases found
-outside the sign-off corners) are listed in `signoff/pending`.
+only SIGNOFF PASS is signed off. The channel's configuration is open: the
+rows and items that are not met stand in `signoff/pending` with their
+figures, among them the raw offset, the cutoff at the temperature ends, the
+CI time against its aim and circuit cases found outside the sign-off
+corners.
 
 ## CI time
 
 CI prints the core-seconds of each bench after the sign-off
 (`scripts/bench_times.py`), as the wall time of each single-threaded run. In
-the clean-clone run of 7c918b2 on 8 cores, `.ci/run` took 1439 s, 1404 s of
-them in the sign-off, and its simulations added up to about 9,800
-core-seconds, above the aim of 7,000 for a 2-core machine. On 2 cores that
-is about 82 minutes of simulation, within CI's 120 minutes.
+the clean-clone run of 2f5e6f9 on 8 cores, `.ci/run` took 1989 s, and its
+simulations added up to 14,117 core-seconds, twice the aim of 7,000 for a
+2-core machine. On 2 cores of that host it would be about 118 minutes of
+simulation, at the edge of CI's 120 minutes. That host is slower than the
+one that ran 7c918b2, where the same benches took about 9,800
+core-seconds: one chain_tran run at tt took 197 s alone on it, against an
+average of 114 s a run there.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| cfia_tran | 30 | 2966 |
-| chain_tran | 24 | 2733 |
-| function | 3 | 1103 |
-| clock | 3 | 639 |
-| stability | 3 | 571 |
-| transfer | 3 | 569 |
-| model | 3 | 218 |
-| drift | 3 | 156 |
-| flow (2 threads) | 1 | 92 |
-| noise, filter_ac, powerdown, startup, logic | 12 | 93 |
-| planted faults (model bench twice, logic once, chopper LVS, their builds and extraction) | 20 | 462 |
-| drawn cells' own configurations, extraction and DRC | 285 | 197 |
-| Sum | 390 | 9798 |
+| chain_tran | 24 | 4349 |
+| cfia_tran | 30 | 2514 |
+| function | 3 | 1675 |
+| held | 90 | 1211 |
+| transfer | 3 | 918 |
+| clock | 3 | 869 |
+| stability | 3 | 847 |
+| model | 3 | 318 |
+| drift | 3 | 222 |
+| filter_ac | 12 | 134 |
+| flow (2 threads) | 1 | 86 |
+| noise, powerdown, startup, logic | 8 | 78 |
+| planted faults (model bench twice, logic once, chopper LVS, their builds and extraction) | 20 | 657 |
+| drawn cells' own configurations, extraction and DRC, and their extraction for the channel | 285 | 241 |
+| Total printed by the script, from unrounded times | 488 | 14117 |
 
 The channel benches run at reltol 1e-3. cfia_tran and clock keep 1e-4 by
 their own option, because at 1e-3 single samples' residual offset moved by
@@ -182,9 +199,9 @@ runs one bench at one corner.
 `.ci/run` installs what the project uses, builds everything from source,
 passes the tests and runs the sign-off, printing the time of each stage and
 each bench's core-seconds.
-On 8 cores the CI run of commit 7c918b2 took 1439 s, within the 30-minute
+On 8 cores the CI run of commit 2f5e6f9 took 1989 s, over the 30-minute
 aim. The extracted drawn cells simulate finger by finger, and the mismatch
-runs of cfia_tran (30 runs) and chain_tran (24 runs) take most of the time
+runs of chain_tran (24 runs) and cfia_tran (30 runs) take most of the time
 (see CI time above). The function bench co-simulates the sequencer's netlist
 in Icarus.
 
