@@ -325,7 +325,9 @@ worst sample where every sample must hold.
      - CI, 2f5e6f9
    * - Power-down current at 85 C, ff
      - at most 1 uA
-     - 0.175 uA
+     - 0.175 uA, the mean over 50 us to 100 us after a 5 us supply ramp
+       with pd high and clk running, still rising at the end of that
+       record
      - schematic
      - CI, 2f5e6f9
    * - Channel gain after ready

@@ -74,7 +74,7 @@ table as a user guide.
 | Offset at out, 8 samples, read at 500 µs | within ±25 mV | -5.25 to 7.56 mV | chain_tran | met at every corner (-7.23 to 9.07 mV at ss) |
 | Wake-up from pd release with 1 mV, to 1% | at most 1000 µs | 707.4 µs | function | met at every corner (771.3 µs at ss) |
 | Supply current | at most 200 µA at tt | 77.5 µA | function | met |
-| Power-down current at 85 °C, ff | at most 1 µA | 0.175 µA (ff) | powerdown | met |
+| Power-down current at 85 °C, ff | at most 1 µA | 0.175 µA at ff, the mean over 50 µs to 100 µs after a 5 µs supply ramp with pd high and clk running, still rising at the end of that record | powerdown | met |
 | Channel gain after ready, every corner | 96 to 104 | 99.83 (extracted) | function | met at every corner (100.02 at ss, 100.72 at ff) |
 | One-sided channel gains, to +1 mV and to -1 mV (project rows) | 96 to 104, within 1% of each other | 100.15 and 100.10, 0.04% apart (extracted) | transfer | met at every corner (0.14% at ss) |
 | Phase margin of every loop (CFIA, CMFB, both buffers in both modes, holding loops, translator, source rail) | at least 45° | 51.5° least, buffer_in at ff | stability | met at every corner |
