@@ -669,14 +669,14 @@ Cutoff outside the window at the temperature ends
          - 1.025 to 1.049
 
     The window allows 1.667 in all, so the passives leave about 6% for the
-    other three, which now take about 30%. Much of the transistor factor
-    is the triode pairs' gm per volt of VC, which falls 6.0% at ss and
-    rises 1.4% at ff against tt, while the core's current, and with it VC,
-    falls 2.1% at ss where an ideal mirror would raise it. The temperature
+    other three, which took about 31% on 0a612be. The transistor factor is
+    the triode pairs' gm per volt of VC, which falls 6.0% at ss and rises
+    1.4% at ff against tt, and VC itself, which falls 2.1% at ss and rises
+    3.2% at ff with the core's current. The temperature
     factor is res_high_po's own coefficient, which the cutoff follows as
     1/R, and about 4% more from the triode pairs.
 
-    Four changes were tried on 0a612be, each run at tt, ss and ff.
+    Four changes were tried on 0a612be with the deck of filter_ac.
 
     1. Low-threshold cascodes (nfet_01v8_lvt, W = 8 um, L = 1 um) over MN1,
        MN2 and MN3 of the bias core, gated from MN2's diode. The transistor
@@ -689,14 +689,15 @@ Cutoff outside the window at the temperature ends
        MP2), with R1 at 106.4 um a unit to keep the current, and the
        cascodes of change 1. The transistor factor rose to 1.214 (1722.5 Hz
        to 2091.3 Hz). Not taken.
-    3. RC of p+ diffusion (res_generic_pd, 1.26 per mille/C). No corner
-       reached an operating point: ngspice disabled the resistor's junction
-       models for too small an IKR, and gmin and source stepping failed.
-       Not taken.
+    3. RC of p+ diffusion (res_generic_pd, 1.26 per mille/C). At
+       W = 1 um, L = 600 um no run at tt, ss or ff reached an operating
+       point, and narrower ones gave VC of 0.8 V or a few mV. ngspice
+       disabled the resistor's junction models for too small an IKR, and
+       gmin and source stepping failed. Not taken.
     4. RC of p+ poly (res_generic_po, 0.89 per mille/C), taken at
-       W = 1 um. At tt and 1.62 V it gave 1951.5 Hz at -40 C and 1833.6 Hz
-       at 85 C, a fall of 6.0%, and its length of 2295 um centres the row's
-       sixteen values between 1445.1 Hz (ss, 85 C, 1.62 V) and 2594.0 Hz
+       W = 1 um. At L = 2360 um, tt and 1.62 V it gave 1951.5 Hz at
+       -40 C and 1833.6 Hz at 85 C, a fall of 6.0%, and L = 2295 um
+       centres the row's sixteen values between 1445.1 Hz (ss, 85 C, 1.62 V) and 2594.0 Hz
        (ff, -40 C, 1.98 V), with six outside. The sign-off corners give
        1546.2 Hz at ss and 2422.8 Hz at ff. Narrower p+ poly reads better
        in the kit: at W = 2, 1, 0.5 and 0.33 um the row's highest value over
@@ -706,9 +707,11 @@ Cutoff outside the window at the temperature ends
        window reached at 0.33 um would rest on the sign of that term, and
        1 um was kept.
 
-    The row stays open. The core's supply dependence (change 1 removes
-    about 2.5% of it), the transistor factor and the rest of the fall with
-    temperature must together lose about 7.5% before it can be met.
+    The row stays open. The supply factor, the transistor factor and the
+    rest of the fall with temperature must together lose about 7.5% before
+    it can be met. Low-threshold cascodes on the core's NMOS mirror took
+    about 2.4% off VC's rise with supply at ss (Bias core supply
+    dependence), which alone is not enough.
 
 One-sided gains still settling at 300 us
     The transfer bench's three runs each start from an operating point with
