@@ -137,9 +137,11 @@ the clean-clone run of 2f5e6f9 on 8 cores, `.ci/run` took 1989 s, and its
 simulations added up to 14,117 core-seconds, twice the aim of 7,000 for a
 2-core machine. On 2 cores of that host it would be about 118 minutes of
 simulation, at the edge of CI's 120 minutes. That host is slower than the
-one that ran 7c918b2, where the same benches took about 9,800
-core-seconds: one chain_tran run at tt took 197 s alone on it, against an
-average of 114 s a run there.
+one that ran 7c918b2, where the sign-off of that commit, without the held
+bench, took about 9,800 core-seconds. chain_tran, whose deck and circuits
+differ from 7c918b2 only in the filter's RC, averaged 181 s a run in the
+CI run of 2f5e6f9 against 114 s in that of 7c918b2, and one run at tt took
+197 s alone on the idle host of 2f5e6f9.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
